@@ -1,0 +1,115 @@
+"""Run ngspice benches: a bench is a plain ngspice deck with a .control section that
+includes `corner.inc` (models, temperature, rails) and `dut.inc` (the block, wired by port
+name).  Runs go in parallel, one folder each, and leave their log and waveforms there.
+
+Contributors: read DEVELOPING.md (the field's rules, registry rules) before changing anything."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import pdk
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = Path(os.environ.get("BLQUAD_BUILD", ROOT / "build"))
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    """Port names of `.subckt name` in a netlist, continuation lines included."""
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*(?:\n\+.*)*)", text, re.I | re.M)
+    if not m:
+        raise SimError(f"no .subckt {name} in {netlist}")
+    words = m.group(1).replace("\n+", " ").split()
+    return [w.lower() for w in words if "=" not in w]
+
+
+@dataclass
+class Job:
+    bench: Path                     # the ngspice deck
+    corner: pdk.Corner
+    dut: Path | None                # netlist holding the block under test (None: the bench has no DUT)
+    subckt: str
+    tag: str = ""                   # extra name for the run folder (e.g. fault or netlist kind)
+    params: dict = field(default_factory=dict)    # .param/.csparam values for the deck
+    connect: dict = field(default_factory=dict)   # port -> bench node where they differ
+    files: dict = field(default_factory=dict)     # extra include files (name -> text), e.g. a stimulus
+
+    @property
+    def folder(self) -> Path:
+        parts = [self.subckt, self.bench.stem, self.corner.name] + ([self.tag] if self.tag else [])
+        return BUILD / "sim" / "/".join(parts)
+
+
+def _write_inputs(job: Job) -> Path:
+    d = job.folder
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk.spiceinit(), d / ".spiceinit")
+    params = {f"{k}_rail": job.corner.rail(k) for k in pdk.RAILS}
+    params.update(job.params)
+    lines = [job.corner.spice()]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    lines += [f".csparam {k}={{{k}}}" for k in params]
+    (d / "corner.inc").write_text("\n".join(lines) + "\n")
+    dut = "* no device under test\n"
+    if job.dut is not None:
+        ports = subckt_ports(job.dut, job.subckt)
+        nodes = " ".join(job.connect.get(p, p) for p in ports)
+        dut = f".include {job.dut.resolve()}\nXdut {nodes} {job.subckt}\n"
+    (d / "dut.inc").write_text(dut)
+    for name, text in job.files.items():
+        (d / name).write_text(text)
+    shutil.copy(job.bench, d / job.bench.name)
+    for f in d.glob("*.raw"):
+        f.unlink()
+    return d
+
+
+def run(job: Job, timeout: float = 1800) -> Path:
+    d = _write_inputs(job)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk.pdk_root().parent))
+    p = subprocess.run(["ngspice", "-b", job.bench.name], cwd=d, env=env, capture_output=True,
+                       text=True, timeout=timeout)
+    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    fatal = [l for l in (p.stdout + p.stderr).splitlines()
+             if re.search(r"^\s*(Error|Fatal)|simulation\(s\) aborted|doAnalyses: TRAN:  Timestep too small", l, re.I)]
+    if p.returncode != 0 or fatal:
+        raise SimError(f"ngspice failed in {d} (exit {p.returncode}): {'; '.join(fatal[:3]) or 'see ngspice.log'}")
+    return d
+
+
+def run_all(jobs: list[Job], workers: int | None = None) -> list[Path]:
+    """Run jobs in parallel on every core; a failed run raises after all have ended."""
+    workers = workers or os.cpu_count() or 2
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(run, j) for j in jobs]
+    errors = [f.exception() for f in futures if f.exception()]
+    if errors:
+        raise SimError("\n".join(str(e) for e in errors))
+    return [f.result() for f in futures]
+
+
+def read_raw(path: Path) -> dict[str, np.ndarray]:
+    """All vectors of an ngspice raw file, by lower-case name (v(x) -> 'x' as well)."""
+    from spicelib import RawRead
+    raw = RawRead(str(path), verbose=False)
+    out = {}
+    for name in raw.get_trace_names():
+        data = np.real(np.asarray(raw.get_trace(name).get_wave(0)))
+        key = name.lower()
+        out[key] = data
+        m = re.fullmatch(r"v\((.+)\)", key)
+        if m:
+            out[m.group(1)] = data
+    return out
