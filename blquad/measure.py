@@ -48,3 +48,75 @@ def settle_time(t: np.ndarray, y: np.ndarray, t_step: float, t_end: float, targe
     if bad[-1] == len(ts) - 1:
         return float("inf")
     return float(ts[bad[-1] + 1] - t_step)
+
+
+# ---------------------------------------------------------------- figures of the trigger
+# Output midpoints between the levels 3,2,1,0 (times the supply scale) and which loop each
+# belongs to: vout falling through 2.5 V is the bottom loop's rising threshold, and so on.
+MIDPOINTS = {2.5: 3, 1.5: 2, 0.5: 1}
+
+
+def dc_figures(vin_up, out_up, vin_down, out_down, scale: float = 1.0) -> dict:
+    """Six thresholds, three loop widths and H2/mean(H1,H3) from a DC sweep up and down."""
+    fig = {}
+    for mid, k in MIDPOINTS.items():
+        up = crossings(vin_up, out_up, mid * scale)
+        down = crossings(vin_down, out_down, mid * scale)
+        fig[f"threshold_rise_{k}"] = up[0] / scale if len(up) == 1 else float("nan")
+        fig[f"threshold_fall_{k}"] = down[0] / scale if len(down) == 1 else float("nan")
+        fig[f"loop_width_{k}"] = fig[f"threshold_rise_{k}"] - fig[f"threshold_fall_{k}"]
+    fig["loop_ratio_2"] = fig["loop_width_2"] / ((fig["loop_width_1"] + fig["loop_width_3"]) / 2)
+    return fig
+
+
+def triangle_figures(t, vin, vout, period: float, periods: int, skip: int = 1, scale: float = 1.0,
+                     reach: float = 0.1) -> dict:
+    """From a triangle drive simulated a little beyond `periods` periods: the six dynamic
+    thresholds (vin when vout passes a midpoint, averaged over periods skip..periods) and
+    whether every half-period reached all four levels (within `reach` V), its six crossings
+    in order."""
+    events = []
+    for mid in MIDPOINTS:
+        for direction in ("fall", "rise"):
+            for tc in crossings(t, vout, mid * scale, direction):
+                if tc >= skip * period:
+                    events.append((tc, mid, direction))
+    events.sort()
+    pattern = [(2.5, "fall"), (1.5, "fall"), (0.5, "fall"), (0.5, "rise"), (1.5, "rise"), (2.5, "rise")]
+    # a late crossing of the previous period may fall after skip*period: start at the first
+    # fall through 2.5 V, the start of a period's sequence
+    first = next((i for i, e in enumerate(events) if e[1:] == pattern[0]), len(events))
+    expected = 6 * (periods - skip)
+    events = events[first:first + expected]
+    ok = len(events) == expected and all((m, d) == pattern[i % 6] for i, (_, m, d) in enumerate(events))
+    # the level vout must reach between one crossing and the next
+    plateau = {(2.5, "fall"): 2, (1.5, "fall"): 1, (0.5, "fall"): 0, (0.5, "rise"): 1, (1.5, "rise"): 2, (2.5, "rise"): 3}
+    for (ta, ma, da), (tb, _, _) in zip(events, events[1:]):
+        w = (t >= ta) & (t <= tb)
+        if not w.any() or np.min(np.abs(vout[w] - plateau[(ma, da)] * scale)) > reach:
+            ok = False
+    fig = {"triangle_levels_reached": 1.0 if ok else 0.0}
+    for mid, k in MIDPOINTS.items():
+        for direction, name in (("fall", "rise"), ("rise", "fall")):
+            at = [np.interp(tc, t, vin) for tc, m, d in events if m == mid and d == direction]
+            fig[f"dyn_threshold_{name}_{k}"] = float(np.mean(at)) / scale if at else float("nan")
+    return fig
+
+
+def staircase_steps(pwl_points: list[tuple[float, float]], hold: float) -> list[tuple[float, float, float]]:
+    """(t_start, t_end, vin) of each step of a staircase given as the reference deck's PWL
+    corner points, each value held until the next point; the last one for `hold`."""
+    ends = [p[0] for p in pwl_points[1:]] + [pwl_points[-1][0] + hold]
+    return [(t0, t1, v) for (t0, v), t1 in zip(pwl_points, ends)]
+
+
+def staircase_figures(t, vout, steps, scale: float = 1.0, settle: float = 50e-9, full_scale: float = 3.0) -> dict:
+    """Worst |vout - ideal| of each output level from `settle` after each step to the next
+    step; ideal output of the inverting trigger = (full_scale - vin) * scale."""
+    worst: dict[int, float] = {}
+    for t0, t1, v in steps:
+        level = int(round(full_scale - v))
+        w = (t >= t0 + settle) & (t <= t1)
+        err = float(np.max(np.abs(vout[w] - level * scale))) if w.any() else float("nan")
+        worst[level] = max(worst.get(level, 0.0), err)
+    return {f"level_error_{k}": e for k, e in worst.items()}

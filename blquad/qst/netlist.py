@@ -25,9 +25,9 @@ def mos(name, d, g, s, b, kind, wl) -> Mos:
     return Mos(name, d, g, s, b, kind, w, l, fingers(w))
 
 
-def schmitt(z: QstSizes) -> Subckt:
+def schmitt(z: QstSizes, name: str = "qst_schmitt") -> Subckt:
     """Six-transistor Schmitt comparator on the span lo..hi; out = hi for in low."""
-    return Subckt("qst_schmitt", ("in", "out", "hi", "lo"), (
+    return Subckt(name, ("in", "out", "hi", "lo"), (
         mos("P1", "ps", "in", "hi", "hi", P, z.p_stack),
         mos("P2", "out", "in", "ps", "hi", P, z.p_stack),
         mos("P3", "lo", "out", "ps", "hi", P, z.p_feedback),
@@ -84,7 +84,13 @@ def nor2(z: QstSizes) -> Subckt:
     ))
 
 
-def core(z: QstSizes) -> Subckt:
+FAULTS = {
+    "feedback_2": "middle comparator's feedback transistors N3/P3 drawn at 1/10 of their width "
+                  "(a finger-count slip): its loop collapses",
+}
+
+
+def core(z: QstSizes, fault: str | None = None) -> Subckt:
     """The whole trigger.  Comparator k (1 top, 2 middle, 3 bottom) gives xk, low when vin
     is above its loop; two span inverters buffer it (xkb, xkc); level shifters carry the
     decision to 0-3 V logic tk ('vin above loop k'), in two steps where one step would
@@ -93,7 +99,8 @@ def core(z: QstSizes) -> Subckt:
     spans = {1: ("vdd3", "vdd2"), 2: ("vdd2", "vdd1"), 3: ("vdd1", "vss")}
     items = []
     for k, (hi, lo) in spans.items():
-        items += [X(f"C{k}", "qst_schmitt", ("vin", f"x{k}", hi, lo)),
+        comparator = "qst_schmitt_fault" if (fault == "feedback_2" and k == 2) else "qst_schmitt"
+        items += [X(f"C{k}", comparator, ("vin", f"x{k}", hi, lo)),
                   X(f"I{k}A", "qst_inv_span1", (f"x{k}", f"x{k}b", hi, lo)),
                   X(f"I{k}B", "qst_inv_span2", (f"x{k}b", f"x{k}c", hi, lo))]
     items += [
@@ -119,12 +126,15 @@ def core(z: QstSizes) -> Subckt:
     return Subckt("qst", PORTS, tuple(items), doc="qst: quaternary Schmitt trigger, in 0,1,2,3 V -> out 3,2,1,0 V")
 
 
-def cells(z: QstSizes) -> list[Subckt]:
-    return [schmitt(z),
+def cells(z: QstSizes, fault: str | None = None) -> list[Subckt]:
+    if fault is not None and fault not in FAULTS:
+        raise ValueError(f"unknown qst fault {fault!r}: choose one of {', '.join(FAULTS)}")
+    extra = [schmitt(z.scaled_feedback(0.1), "qst_schmitt_fault")] if fault == "feedback_2" else []
+    return [schmitt(z)] + extra + [
             inverter("qst_inv_span1", *z.span_inv1), inverter("qst_inv_span2", *z.span_inv2),
             inverter("qst_inv_logic", z.logic_p, z.logic_n),
             shift_n("qst_shift_n", *z.shift_n), shift_p("qst_shift_p1", *z.shift_p1),
-            shift_p("qst_shift_p2", *z.shift_p2), nand2(z), nor2(z), core(z)]
+            shift_p("qst_shift_p2", *z.shift_p2), nand2(z), nor2(z), core(z, fault)]
 
 
 def library(z: QstSizes) -> dict:
@@ -136,7 +146,10 @@ def transistor_count(z: QstSizes) -> int:
     return lib["qst"].transistors(lib)
 
 
-def write(z: QstSizes, folder: Path = HERE, stem: str = "qst") -> tuple[Path, Path]:
+def write(z: QstSizes, folder: Path = HERE, stem: str = "qst", fault: str | None = None) -> tuple[Path, Path]:
     title = "qst: quaternary CMOS Schmitt trigger core (IHP SG13G2 hv devices)"
-    return (write_spice(folder / f"{stem}.spice", title, cells(z)),
-            write_cdl(folder / f"{stem}.cdl", title, cells(z)))
+    if fault:
+        title += f" -- PLANTED FAULT {fault}: {FAULTS[fault]}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return (write_spice(folder / f"{stem}.spice", title, cells(z, fault)),
+            write_cdl(folder / f"{stem}.cdl", title, cells(z, fault)))

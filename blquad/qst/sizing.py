@@ -55,7 +55,8 @@ class QstSizes:
     def scaled_feedback(self, factor: float) -> "QstSizes":
         """The same sizes with both feedback devices' widths times `factor` (fault studies)."""
         (wp, lp), (wn, ln) = self.p_feedback, self.n_feedback
-        return dataclasses.replace(self, p_feedback=(wp * factor, lp), n_feedback=(wn * factor, ln))
+        w = lambda x: max(round(x * factor / 0.01e-6) * 0.01e-6, pdk.W_FINGER_MIN)   # the kit's minimum
+        return dataclasses.replace(self, p_feedback=(w(wp), lp), n_feedback=(w(wn), ln))
 
 
 # ---------------------------------------------------------------- EKV model of the hv devices
@@ -98,12 +99,15 @@ def fit_ekv(vgs: np.ndarray, vsb: np.ndarray, vds: np.ndarray, ids: np.ndarray, 
 
 def characterise(corner: pdk.Corner, w=1 * U, l_n=0.45 * U, l_p=0.4 * U) -> dict:
     """Run the characterisation bench at a corner and fit one EKV model per device type."""
+    return characterise_all([corner], w, l_n, l_p)[0]
+
+
+def characterise_all(corners, w=1 * U, l_n=0.45 * U, l_p=0.4 * U) -> list[dict]:
+    """The same at several corners, simulated in parallel."""
     from .. import sim
     bench = HERE / "benches" / "device_iv.cir"
-    job = sim.Job(bench, corner, None, "qst", tag="char",
-                  params=dict(w_char=w, l_n=l_n, l_p=l_p))
-    d = sim.run(job)
-    return fit_from_folder(d, corner.temp, w, l_n, l_p)
+    jobs = [sim.Job(bench, c, None, "qst", tag="char", params=dict(w_char=w, l_n=l_n, l_p=l_p)) for c in corners]
+    return [fit_from_folder(d, c.temp, w, l_n, l_p) for c, d in zip(corners, sim.run_all(jobs))]
 
 
 def fit_from_folder(d: Path, temp: float, w, l_n, l_p) -> dict:
@@ -207,6 +211,25 @@ def dynamic_shift(z: QstSizes, models: dict, slew: float, c_node: float, swing=0
     return float(over[min(k, len(over) - 1)])
 
 
+def ramp_threshold(z: QstSizes, models: dict, slew: float, c_node: float, edge: str = "rise",
+                   dt: float = 50e-12) -> float:
+    """vin at which the comparator output passes mid-span while vin ramps at `slew`: the
+    output node integrated in time (C dout/dt = I(P2) - I(N1)) with the internal nodes ps, ns
+    quasi-static, starting on the stable branch 0.15 V before the DC threshold."""
+    vt_rise, vt_fall = thresholds(z, models)
+    if edge == "rise":
+        vin, out, step = vt_rise - 0.15, 1.0, slew * dt
+    else:
+        vin, out, step = vt_fall + 0.15, 0.0, -slew * dt
+    for _ in range(int(1.2 / abs(step))):
+        i = float(comparator_currents(z, models, np.array([vin]), np.array([out]))[0])
+        out = min(max(out + i * dt / c_node, 0.0), 1.0)
+        if (edge == "rise" and out < 0.5) or (edge == "fall" and out > 0.5):
+            return vin
+        vin += step
+    return float("nan")
+
+
 def node_capacitance(z: QstSizes, load_gate_area: float) -> float:
     """Comparator output node: drains of P2 and N1, gates of P3 and N3, the next gate.
     Oxide 7.4 nm (n) / 6.9 nm (p) from the kit's PSP cards; junction ~0.3 fF per um of width
@@ -226,3 +249,38 @@ def load_models(path: Path) -> dict:
 
 def save_models(models: dict, path: Path) -> None:
     path.write_text(json.dumps({k: dataclasses.asdict(v) for k, v in models.items()}, indent=1))
+
+
+COX_N, COX_P = 3.9 * 8.854e-12 / 7.43e-9, 3.9 * 8.854e-12 / 6.95e-9
+
+
+def _gate(wl, cox) -> float:
+    return cox * wl[0] * wl[1]
+
+
+def chain_delay(z: QstSizes, models: dict, edge: str) -> float:
+    """Delay from the comparator output to vout along the bottom loop's path, each stage
+    C*dV/I with the EKV current of the driving device at its full gate drive: the span
+    inverters and the shifter inputs have 1 V of drive, the 3 V logic 3 V.  `edge`: 'rise'
+    (vin rising: x falls, x_b rises by the inverter's PMOS) or 'fall'."""
+    n, p = models["n"], models["p"]
+    (p1, n1), (p2, n2) = z.span_inv1, z.span_inv2
+    w_in, _ = z.shift_n
+    c_xb = _gate(p2, COX_P) + _gate(n2, COX_N) + _gate(w_in, COX_N)
+    c_xc = _gate(w_in, COX_N)
+    c_t = _gate(z.logic_p, COX_P) + _gate(z.logic_n, COX_N) + 2 * _gate(z.logic_p2, COX_P)
+    c_g = _gate(z.switch_p, COX_P) + _gate(z.switch_n, COX_N)
+    i_n = lambda wl, vgs: n.current(wl[0], wl[1], vgs / 2, vgs, 0.0, 0.0)
+    i_p = lambda wl, vsg: -p.current(wl[0], wl[1], -vsg / 2, -vsg, 0.0, 0.0, -1)
+    first = c_xb * 0.5 / (i_p(p1, 1.0) if edge == "rise" else i_n(n1, 1.0))
+    second = c_xc * 0.5 / (i_n(n2, 1.0) if edge == "rise" else i_p(p2, 1.0))
+    shifter = c_t * 1.5 / i_n(w_in, 1.0)
+    logic = 2 * c_g * 1.5 / i_n(z.logic_n, 3.0)
+    return float(first + second + shifter + logic)
+
+
+def design(corner: pdk.Corner = pdk.Corner()) -> tuple[QstSizes, dict]:
+    """The sizing the netlist is written from: fit the devices at the typical corner and
+    solve the feedback widths for the reference's mean thresholds."""
+    models = characterise(corner)
+    return size_feedback(models), models

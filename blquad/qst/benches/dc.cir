@@ -1,4 +1,6 @@
-* qst DC transfer: vin swept up then down, so both thresholds of each loop show
+* qst DC transfer: vin swept up then down, so both thresholds of each loop show.
+* gmin/abstol low: near a threshold the comparators are held by fA-pA sub-threshold
+* currents at -40 C, and the default 1 pS gmin on every node would move the loops.
 .include corner.inc
 .include dut.inc
 Vdd3 vdd3 0 {vdd3_rail}
@@ -9,12 +11,11 @@ Vin  vin  0 0
 Cload vout 0 100f
 .options method=gear gmin=1e-15 abstol=1e-15
 .control
-let step = 1m
-dc Vin 0 $&vdd3_rail $&step
-write dc_up.raw all
-let mstep = -step
-dc Vin $&vdd3_rail 0 $&mstep
-write dc_down.raw all
+dc Vin 0 $&vdd3_rail $&dc_step
+write dc_up.raw v(vin) v(vout) i(Vdd3) i(Vdd2) i(Vdd1)
+let down_step = -dc_step
+dc Vin $&vdd3_rail 0 $&down_step
+write dc_down.raw v(vin) v(vout) i(Vdd3) i(Vdd2) i(Vdd1)
 quit
 .endc
 .end

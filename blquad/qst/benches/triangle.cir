@@ -1,4 +1,5 @@
-* qst with the reference's 0-3 V triangle (6.7 MHz in the reference paper); f_tri from corner.inc
+* qst driven by the reference paper's 0-3 V triangle (6.7 MHz), n_periods of it and a quarter
+* more, so the last half-period's final crossing lands inside the simulation
 .include corner.inc
 .include dut.inc
 Vdd3 vdd3 0 {vdd3_rail}
@@ -9,10 +10,10 @@ Vin  vin  0 PWL(0 0 {0.5/f_tri} {vdd3_rail} {1/f_tri} 0) r=0
 Cload vout 0 100f
 .options method=gear
 .control
-let tstop = n_periods / f_tri
-let tmax = 0.02 / f_tri
+let tstop = (n_periods + 0.25) / f_tri
+let tmax = 0.005 / f_tri
 tran 10p $&tstop 0 $&tmax
-write triangle.raw all
+write triangle.raw v(vin) v(vout) i(Vdd3) i(Vdd2) i(Vdd1)
 quit
 .endc
 .end

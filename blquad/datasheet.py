@@ -1,0 +1,164 @@
+"""The datasheet: written from the spec table, the stored measurements and the waveforms of
+the last run.  Markdown with PNG figures in datasheet/ (small, committed)."""
+from __future__ import annotations
+
+import importlib
+import math
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import pdk, sim, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "datasheet"
+DPI = 80
+
+
+def _fig(name: str, fig) -> str:
+    OUT.mkdir(exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(OUT / f"{name}.png", dpi=DPI)
+    plt.close(fig)
+    return f"![{name}]({name}.png)"
+
+
+def _run_folder(bench: str, corner: str, run: str, block: str = "qst") -> Path:
+    return sim.BUILD / "sim" / block / bench / corner / run
+
+
+def spec_table(verdicts: list[spec.Verdict]) -> str:
+    rows = ["| figure | unit | brief (reference) | limit | min | typ | max | MC mean | MC sigma | result |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for v in verdicts:
+        r = v.row
+        lo, typ, hi = v.stats()
+        mm = np.mean(v.mc) if v.mc else math.nan
+        sd = np.std(v.mc, ddof=1) if len(v.mc) > 1 else math.nan
+        limit = r.limit_text()
+        if r.revised:
+            orig = spec.Row(**{**r.__dict__, "revised": None}).limit_text()
+            notes.append(f"- **{r.id}**: limit revised from {orig} to {limit}: {r.revised['reason']}")
+            limit += " (rev.)"
+        res = {True: "pass", False: "**FAIL**", None: "not run" if r.bench else "later milestone"}[v.ok]
+        rows.append(f"| {r.id}: {r.figure} | {r.unit} | {spec.fmt(r.reference)} | {limit} | {spec.fmt(lo)} | "
+                    f"{spec.fmt(typ)} | {spec.fmt(hi)} | {spec.fmt(mm)} | {spec.fmt(sd)} | {res} |")
+    return "\n".join(rows) + ("\n\nRevised limits (once, at the first milestone, from hand analysis):\n\n" + "\n".join(notes) if notes else "")
+
+
+def plot_transfer(run: str) -> str:
+    d = _run_folder("dc", "tt_27C", run)
+    if not (d / "dc_up.raw").exists():
+        return "(no DC run)"
+    up, dn = sim.read_raw(d / "dc_up.raw"), sim.read_raw(d / "dc_down.raw")
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    ax.plot(up["vin"], up["vout"], label="vin rising")
+    ax.plot(dn["vin"], dn["vout"], "--", label="vin falling")
+    ax.set_xlabel("vin (V)"); ax.set_ylabel("vout (V)"); ax.grid(alpha=.4); ax.legend()
+    ax.set_title("qst DC transfer, tt 27 C, 100 fF")
+    return _fig("transfer", fig)
+
+
+def plot_wave(run: str, bench: str, title: str) -> str:
+    d = _run_folder(bench, "tt_27C", run)
+    f = d / f"{bench}.raw"
+    if not f.exists():
+        return f"(no {bench} run)"
+    r = sim.read_raw(f)
+    fig, ax = plt.subplots(figsize=(8, 3.6))
+    ax.plot(r["time"] * 1e9, r["vin"], label="vin")
+    ax.plot(r["time"] * 1e9, r["vout"], label="vout")
+    ax.set_xlabel("time (ns)"); ax.set_ylabel("V"); ax.grid(alpha=.4); ax.legend(loc="upper right")
+    ax.set_title(title)
+    return _fig(bench, fig)
+
+
+def plot_mc(run: str) -> str:
+    measured = spec.gather(run)
+    ids = [f"threshold_{d}_{k}" for k in (1, 2, 3) for d in ("rise", "fall")] + [f"loop_width_{k}" for k in (1, 2, 3)]
+    if not any("_mc" in c for c, _ in measured.get(ids[0], [])):
+        return "(no Monte Carlo run)"
+    fig, axes = plt.subplots(3, 3, figsize=(9, 7))
+    for ax, rid in zip(axes.flat, ids):
+        vals = [v for c, v in measured[rid] if "_mc" in c]
+        ax.hist(vals, bins=12, color="tab:blue", alpha=.8)
+        ax.set_title(f"{rid}\nmean {np.mean(vals):.3f} sd {1e3 * np.std(vals, ddof=1):.1f} mV", fontsize=8)
+        ax.tick_params(labelsize=7)
+    return _fig("montecarlo", fig)
+
+
+def netlist_listing() -> str:
+    from .qst import netlist, sizing
+    z = sizing.QstSizes()
+    lib = netlist.library(z)
+    lines = [f"Transistor count of qst: **{netlist.transistor_count(z)}** (the reference: 34; this design adds",
+             "the level translation and decode the reference's mux lacks, see feasibility notes).", "",
+             "| subcircuit | ports | devices |", "|---|---|---|"]
+    for c in lib.values():
+        lines.append(f"| {c.name} | {' '.join(c.ports)} | {c.transistors(lib)} transistors |")
+    return "\n".join(lines)
+
+
+def section_hooks(run: str) -> list[str]:
+    """Sections other blocks contribute (each module may define datasheet_section(run))."""
+    out = []
+    for mod in ("blquad.ldo.benches", "blquad.top.benches", "blquad.qst.layout"):
+        try:
+            m = importlib.import_module(mod)
+        except ImportError:
+            continue
+        if hasattr(m, "datasheet_section"):
+            out.append(m.datasheet_section(run, _fig))
+    return out
+
+
+def write(run: str = "schematic") -> Path:
+    from .qst import report
+    verdicts = spec.check(run)
+    parts = [
+        "# blquad — quaternary CMOS Schmitt trigger with on-chip 2 V / 1 V rails",
+        "",
+        "IHP SG13G2, thick-oxide devices only (sg13_hv_nmos / sg13_hv_pmos). Inverting four-level "
+        "Schmitt trigger: input 0, 1, 2, 3 V gives output 3, 2, 1, 0 V, with three hysteresis loops. "
+        "Generated by `make` from the spec table (blquad/spec.yaml) and the benches of run "
+        f"`{run}`; every figure below was measured by that run.",
+        "",
+        "## Pins (trigger core `qst`)",
+        "",
+        "| pin | direction | description |", "|---|---|---|",
+        "| vin | in | input, 0 ... vdd3 |", "| vout | out | four-level output 3/2/1/0 V (vdd3/vdd2/vdd1/vss) |",
+        "| vdd3 | supply | 3.0 V |", "| vdd2 | supply | 2.0 V (sources and sinks current) |",
+        "| vdd1 | supply | 1.0 V (sources and sinks current) |", "| vss | ground | 0 V |",
+        "",
+        "## Conditions",
+        "",
+        f"Load 100 fF on vout in every bench. Corners in CI: {', '.join(c.name for c in pdk.CI_CORNERS)}; "
+        "release: every process (tt ss ff sf fs) x -40/27/125 C x rails 0.95/1.00/1.05. Monte Carlo: "
+        "`mos_tt_mismatch`, fixed seeds, 30 samples (CI) / 200 (release); MC rows are judged at mean +- 3 sigma. "
+        "At a supply scale s != 1 thresholds and levels are divided by s (they are set by the rails).",
+        "",
+        "## Specification",
+        "",
+        spec_table(verdicts),
+        "",
+        "## Transfer curve",
+        "", plot_transfer(run), "",
+        "## Waveforms",
+        "", plot_wave(run, "staircase", "Reference staircase 0,1,2,3,2,1,0 V (0.25 us steps), tt 27 C"), "",
+        plot_wave(run, "triangle", "0-3 V triangle at 6.7 MHz, tt 27 C"), "",
+        "## Monte Carlo (mismatch)",
+        "", plot_mc(run), "",
+        "## Hand analysis against simulation",
+        "", report.sizing_report(run), "",
+        "## Netlist",
+        "", netlist_listing(), "",
+    ]
+    parts += section_hooks(run)
+    OUT.mkdir(exist_ok=True)
+    path = OUT / "datasheet.md"
+    path.write_text("\n".join(parts) + "\n")
+    return path

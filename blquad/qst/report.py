@@ -1,0 +1,43 @@
+"""Hand analysis beside simulation, per corner: the short report the sizing is judged by."""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+
+from .. import pdk, spec
+from . import sizing
+
+U = 1e-6
+SLEW = 3.0 / (0.5 / 6.7e6)          # the reference's 0-3 V triangle at 6.7 MHz
+
+
+def _predict(args):
+    z, models = args
+    c_node = sizing.node_capacitance(z, z.span_inv1[0][0] * z.span_inv1[0][1] + z.span_inv1[1][0] * z.span_inv1[1][1])
+    vt_r, vt_f = sizing.thresholds(z, models, n_vin=601)
+    r = sizing.ramp_threshold(z, models, SLEW, c_node, "rise") + SLEW * sizing.chain_delay(z, models, "rise")
+    f = sizing.ramp_threshold(z, models, SLEW, c_node, "fall") - SLEW * sizing.chain_delay(z, models, "fall")
+    return vt_r, vt_f, r, f
+
+
+def sizing_report(run: str = "schematic", corners=None, z: sizing.QstSizes | None = None) -> str:
+    corners = corners or pdk.CI_CORNERS
+    z = z or sizing.QstSizes()
+    models = sizing.characterise_all(corners)
+    with ProcessPoolExecutor() as pool:
+        predicted = list(pool.map(_predict, [(z, m) for m in models]))
+    measured = spec.gather(run)
+    sim_of = lambda row, c: next((v for cc, v in measured.get(row, []) if cc == c.name), math.nan)
+    lines = ["| corner | Vtn0 / Vtp0 (EKV) | n_n / n_p | VT3+ hand / sim | VT3- hand / sim | dyn VT3+ hand / sim | dyn VT3- hand / sim |",
+             "|---|---|---|---|---|---|---|"]
+    for c, m, (vr, vf, dr, df) in zip(corners, models, predicted):
+        lines.append(f"| {c.name} | {m['n'].vt0:.3f} / {m['p'].vt0:.3f} | {m['n'].n:.2f} / {m['p'].n:.2f} "
+                     f"| {vr:.3f} / {sim_of('threshold_rise_3', c):.3f} | {vf:.3f} / {sim_of('threshold_fall_3', c):.3f} "
+                     f"| {dr:.3f} / {sim_of('dyn_threshold_rise_3', c):.3f} | {df:.3f} / {sim_of('dyn_threshold_fall_3', c):.3f} |")
+    (wp, lp), (wpf, lpf), (wn, ln), (wnf, lnf) = z.p_stack, z.p_feedback, z.n_stack, z.n_feedback
+    head = (f"Comparator sizes (W/L um): P stack {wp/U:g}/{lp/U:g}, P feedback {wpf/U:g}/{lpf/U:g}, "
+            f"N stack {wn/U:g}/{ln/U:g}, N feedback {wnf/U:g}/{lnf/U:g}; feedback widths solved for "
+            f"VT+ = {sizing.TARGET_RISE:.3f} V and VT- = {sizing.TARGET_FALL:.3f} V above each span's low rail "
+            f"(mean of the reference's three loops).  Hand: EKV fitted per corner to ngspice Id(Vgs); "
+            f"dynamic: output node integrated while vin ramps at {SLEW/1e6:.0f} V/us, plus the buffer chain.")
+    return head + "\n\n" + "\n".join(lines) + "\n"
