@@ -89,9 +89,14 @@ def run(job: Job, timeout: float = 1800) -> Path:
     return d
 
 
+def cores() -> int:
+    """Cores this process may use (CI may pin it to fewer than the machine has)."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 2)
+
+
 def run_all(jobs: list[Job], workers: int | None = None) -> list[Path]:
     """Run jobs in parallel on every core; a failed run raises after all have ended."""
-    workers = workers or os.cpu_count() or 2
+    workers = workers or cores()
     with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(run, j) for j in jobs]
     errors = [f.exception() for f in futures if f.exception()]

@@ -173,6 +173,10 @@ def read_lvsdb(lvsdb: Path) -> tuple[bool, list[str]]:
         for kind, pairs in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
                             ("pin", xref.each_pin_pair(cp))):
             for p in pairs:
+                if kind == "device" and p.status() == kdb.NetlistCrossReference.MatchWithWarning:
+                    # paired by topology, parameters (W/L) differ: the circuit's status says no match
+                    out.append(f"  device parameters differ: layout={_describe(p.first())} schematic={_describe(p.second())}")
+                    continue
                 if p.status() in ok:
                     continue
                 matched = False

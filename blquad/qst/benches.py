@@ -4,7 +4,6 @@ Short form (CI): the CI corners, 2 triangle periods, 30 Monte Carlo samples.
 Full form (release): every process x temperature x supply corner, 4 periods, 200 samples."""
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
@@ -64,7 +63,7 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
                     files={"stimulus.inc": staircase_stimulus(points)}),
         ) if j.bench.stem in benches_only]
     if mc_samples:
-        chunks = max(1, min(os.cpu_count() or 2, 8, mc_samples))
+        chunks = max(1, min(sim.cores(), 8, mc_samples))
         per = -(-mc_samples // chunks)
         for i in range(chunks):
             n = min(per, mc_samples - i * per)
