@@ -152,6 +152,29 @@ def write(run: str = "schematic") -> Path:
         plot_wave(run, "triangle", "0-3 V triangle at 6.7 MHz, tt 27 C"), "",
         "## Monte Carlo (mismatch)",
         "", plot_mc(run), "",
+        "## Design decisions",
+        "",
+        "**Architecture.** Three identical six-transistor Schmitt comparators on the 3-2, 2-1 and 1-0 V "
+        "spans (one sizing: each sees its own rails as bulks). The reference's 4:1 pass-transistor mux "
+        "cannot work on these devices (a comparator's decision swings 1 V, too little to turn a pass "
+        "device on and off); here each decision is buffered in its span, translated to 0-3 V logic by "
+        "cascode-voltage-switch level shifters (two steps where one would pit 1 V of gate drive against a "
+        "3 V latch: top 2-3 V -> 1-3 V -> 0-3 V, middle 1-2 V -> 1-3 V -> 0-3 V, bottom 0-1 V -> 0-3 V), "
+        "decoded by a NAND/NOR pair so exactly one of four switches (PMOS to vdd3 and vdd2, NMOS to vdd1 "
+        "and vss) drives vout, each with at least 2 V of gate drive. No static current path.",
+        "",
+        "**Bulks.** NMOS bulks sit in isolated p-wells (nBuLay under an n-well ring) at each span's low rail, "
+        "PMOS n-wells at its high rail. Measured with the same sizes and every NMOS bulk on the substrate:",
+        "", report.bulk_study(), "",
+        "Substrate bulks move the upper loops by 75-150 mV (body effect), out of the +-50 mV window; the "
+        "isolated wells cost area (about 3 um of ring per side per well) and are worth it.",
+        "",
+        "**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak "
+        "inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the "
+        "input travels 0.2-0.6 V past the DC threshold before the output moves (hand analysis below). "
+        "All four levels are still reached on every half-period at every corner; the dynamic-threshold "
+        "limits were revised once, from that analysis (see the table's notes).",
+        "",
         "## Hand analysis against simulation",
         "", report.sizing_report(run), "",
         "## Netlist",

@@ -175,3 +175,26 @@ def write_cdl(path: Path, title: str, cells: list[Subckt]) -> Path:
         out.append(f".ENDS {c.name}")
     path.write_text("\n".join(out) + "\n")
     return path
+
+
+def flatten(library: dict, top: str, rebulk=None) -> Subckt:
+    """One flat subcircuit of `top` with hierarchical device names; `rebulk(mos)` may return a
+    new bulk net for a device (design studies such as substrate-tied NMOS bulks)."""
+    cell = library[top]
+    devices = []
+
+    def walk(c: Subckt, prefix: str, nets: dict):
+        for item in c.items:
+            if isinstance(item, Mos):
+                m = item
+                net = lambda n: nets.get(n, f"{prefix}{n}")
+                b = rebulk(m) if rebulk else None
+                devices.append(Mos(f"{prefix}{m.name}".replace(".", "_"), net(m.d), net(m.g), net(m.s),
+                                   b if b is not None else net(m.b), m.kind, m.w, m.l, m.ng))
+            else:
+                sub = library[item.cell]
+                inner = {p: (nets.get(n, f"{prefix}{n}")) for p, n in zip(sub.ports, item.nodes)}
+                walk(sub, f"{prefix}{item.name}.", inner)
+
+    walk(cell, "", {p: p for p in cell.ports})
+    return Subckt(top, cell.ports, tuple(devices), doc=f"{top}, flattened")

@@ -41,3 +41,35 @@ def sizing_report(run: str = "schematic", corners=None, z: sizing.QstSizes | Non
             f"(mean of the reference's three loops).  Hand: EKV fitted per corner to ngspice Id(Vgs); "
             f"dynamic: output node integrated while vin ramps at {SLEW/1e6:.0f} V/us, plus the buffer chain.")
     return head + "\n\n" + "\n".join(lines) + "\n"
+
+
+def bulk_study(corners=("tt", "ss_m40C", "ff_125C"), mc_samples: int = 10) -> str:
+    """Why the NMOS bulks sit in isolated p-wells at each span's low rail: the same design with
+    every NMOS bulk on the substrate (vss), DC thresholds and a small mismatch run, measured."""
+    from .. import netlist as nl, sim
+    from . import benches, netlist
+    z = sizing.QstSizes()
+    lib = netlist.library(z)
+    folder = spec.BUILD / "studies" / "substrate_bulk"
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = nl.flatten(lib, "qst", rebulk=lambda m: "vss" if m.kind == pdk.NMOS else None)
+    path = nl.write_spice(folder / "qst_substrate.spice", "qst with substrate-tied NMOS bulks (study)", [flat])
+    cs = [pdk.corner(c) for c in corners]
+    rows = {}
+    for name, net in (("isolated p-wells (design)", benches.NETLIST), ("substrate bulks (study)", path)):
+        run = "study_" + ("well" if net == benches.NETLIST else "substrate")
+        res = benches.run(cs, run, netlist=net, mc_samples=mc_samples, benches_only=("dc",), tag=run)
+        rows[name] = res
+    lines = ["| bulks | corner | VT1+ | VT1- | VT2+ | VT2- | VT3+ | VT3- |", "|---|---|---|---|---|---|---|---|"]
+    for name, res in rows.items():
+        for bench, corner, f in res:
+            if "_mc" in corner:
+                continue
+            vals = " | ".join(f"{f[f'threshold_{d}_{k}']:.3f}" for k in (1, 2, 3) for d in ("rise", "fall"))
+            lines.append(f"| {name} | {corner} | {vals} |")
+        mc = [f for _, c, f in res if "_mc" in c]
+        if mc:
+            import numpy as np
+            sd = max(np.nanstd([f[f"threshold_{d}_{k}"] for f in mc], ddof=1) for k in (1, 2, 3) for d in ("rise", "fall"))
+            lines.append(f"| {name} | MC {len(mc)} samples: worst threshold sigma | {1e3 * sd:.1f} mV | | | | | |")
+    return "\n".join(lines) + "\n"
