@@ -98,9 +98,34 @@ def triangle_figures(t, vin, vout, period: float, periods: int, skip: int = 1, s
     fig = {"triangle_levels_reached": 1.0 if ok else 0.0}
     for mid, k in MIDPOINTS.items():
         for direction, name in (("fall", "rise"), ("rise", "fall")):
-            at = [np.interp(tc, t, vin) for tc, m, d in events if m == mid and d == direction]
+            at = [ramp_value(t, vin, tc, name) for tc, m, d in events if m == mid and d == direction]
             fig[f"dyn_threshold_{name}_{k}"] = float(np.mean(at)) / scale if at else float("nan")
     return fig
+
+
+def ramp_value(t: np.ndarray, vin: np.ndarray, tc: float, edge: str) -> float:
+    """The input of a triangle at time tc on its rising (edge='rise') or falling ramp,
+    continued past the turning point if tc lies beyond it.  A comparator slower than the
+    time the ramp needs from its threshold to the turning point trips after the input has
+    turned: vin(tc) then reads a value from the other ramp, while the dynamic threshold (the
+    DC threshold plus slope x delay, what the hand analysis predicts) lies beyond the swing."""
+    t, vin = np.asarray(t, float), np.asarray(vin, float)
+    k = int(np.searchsorted(t, tc))
+    dv = np.diff(vin[:max(k, 2)])
+    turned = dv < 0 if edge == "rise" else dv > 0      # samples moving against the ramp
+    if not turned[-1]:
+        return float(np.interp(tc, t, vin))
+    # last sample of the ramp before it turned, and its slope just before the turn
+    run = np.nonzero(~turned)[0]
+    if len(run) == 0:
+        return float(np.interp(tc, t, vin))
+    # the sample at the turn may already lie past it: fit the ramp on the samples before it
+    j = run[-1]
+    i0 = int(np.searchsorted(t, t[j] - (t[j] - t[0]) * 0.05))
+    if j - i0 < 2:
+        return float(np.interp(tc, t, vin))
+    slope, icept = np.polyfit(t[i0:j + 1], vin[i0:j + 1], 1)
+    return float(icept + slope * tc)
 
 
 def staircase_steps(pwl_points: list[tuple[float, float]], hold: float) -> list[tuple[float, float, float]]:

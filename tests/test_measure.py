@@ -70,3 +70,15 @@ def test_staircase_figures_measure_the_worst_error_after_settling():
     f = measure.staircase_figures(t, vout, steps)
     assert f["level_error_2"] == pytest.approx(0.03, abs=1e-6)
     assert f["level_error_1"] < 1e-9 and f["level_error_3"] < 1e-9
+
+
+def test_triangle_threshold_past_the_turning_point_continues_the_ramp():
+    # the bottom loop's falling trip comes 20 ns late, after the input has turned at 0 V:
+    # the dynamic threshold is the falling ramp continued (below 0 V), not the rising input
+    delay = 20e-9
+    t, vin, vout, T = synthetic_triangle(delay=delay)
+    f = measure.triangle_figures(t, vin, vout, T, periods=3)
+    slope = 3 / (T / 2)
+    assert f["dyn_threshold_fall_3"] == pytest.approx(0.33 - slope * delay, abs=0.02)
+    assert f["dyn_threshold_fall_3"] < 0
+    assert f["dyn_threshold_rise_1"] == pytest.approx(2.65 + slope * delay, abs=0.02)
