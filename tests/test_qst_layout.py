@@ -1,7 +1,8 @@
 """qst layout: the clean layout passes the kit's full DRC (density off) and LVS against the
-schematic CDL; a resized netlist regenerates a matching layout; each planted fault is
-caught by the check that must catch it (LVS for a mis-sized device, a short and an open,
-DRC for a well spacing cut below NBL.c)."""
+schematic CDL and fits its area budget; a resized netlist regenerates a matching layout;
+each planted fault is caught by the check that must catch it (LVS for a mis-sized device,
+a short and an open, DRC for a well spacing cut below its rule); the two-row floorplan
+still places and routes."""
 from __future__ import annotations
 
 import dataclasses
@@ -44,9 +45,28 @@ def test_leaf_cells_carry_the_netlist_names_and_comparators_are_one_cell():
 def test_layout_follows_the_sizes():
     a, b = qlay.layout(), qlay.layout(RESIZED)
     cell = lambda lay, n: next(c for c in lay.library.cells if c.name == n)
-    # the shift_n latch and the switches change; the inverters do not
+    # the shift_n latch and the switches change
     assert cell(a, "qst_shift_n").bounding_box() != cell(b, "qst_shift_n").bounding_box()
-    assert cell(a, "qst_inv_span1").bounding_box() == cell(b, "qst_inv_span1").bounding_box()
+    width = lambda lay, n: (lambda bb: bb[1][0] - bb[0][0])(cell(lay, n).bounding_box())
+    assert width(a, "qst_sw") != width(b, "qst_sw") or cell(a, "qst_sw").bounding_box() != cell(b, "qst_sw").bounding_box()
+
+
+def test_area_fits_the_budget():
+    lay = qlay.layout()
+    area = (lay.boundary[2] - lay.boundary[0]) * (lay.boundary[3] - lay.boundary[1])
+    assert area <= qlay.floorplan()["area_budget"], f"qst is {area:.0f} um2"
+
+
+def test_two_rows_face_with_their_nwell_bands(monkeypatch):
+    fp = dict(qlay.floorplan())
+    row = fp["rows"][0]["insts"]
+    half = len(row) // 2
+    fp["rows"] = [{"insts": row[:half]}, {"insts": row[half:], "mirror": True}]
+    monkeypatch.setattr(qlay, "floorplan", lambda: fp)
+    lay = qlay.layout()
+    (low, high) = [[o for _, _, o in r] for r in lay.rows]
+    assert max(o[3] for o in low) <= min(o[1] for o in high)       # row 1 above row 0
+    assert lay.boundary[3] > 1.8 * max(o[3] - o[1] for o in low)   # two rows tall
 
 
 def test_every_fault_is_a_different_layout():

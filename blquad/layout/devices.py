@@ -218,15 +218,22 @@ def _name(prefix: str, **params) -> str:
     return prefix + "".join(f"_{k}{fmt(v)}" for k, v in params.items())
 
 
-@cache
-def mos(kind: str, w: float, l: float, ng: int = 1, gate_side: str = "top", dummies: bool = False) -> Device:
-    """hv MOS with `ng` fingers of W/ng each (um), shared source/drain diffusions.
+@dataclass(frozen=True)
+class Fingers:
+    """Where the gate fingers and the source/drain contact columns of a MOS lie (um): the
+    Activ runs from x=0 to `length`, y=0 to `wf`; column k sits left of finger k."""
+    kind: str
+    wf: float
+    l: float
+    ng: int
+    gate_x: tuple
+    col_x: tuple
+    length: float
 
-    Source columns (the even ones, outermost included) join on a Metal1 bus on the side away
-    from the gate contacts; drain columns go up through Via1 to a Metal2 bus beyond the gate
-    contact row; the gate fingers join in a poly bar contacted outside Activ (Metal1).
-    Ports: S (Metal1), D (Metal2), G (Metal1).  Bulk: a tap the caller places (ptap near an
-    NMOS, an ntap inside a PMOS's NWell, which the caller overlaps with this one)."""
+
+def fingers(kind: str, w: float, l: float, ng: int) -> Fingers:
+    """Finger geometry of a hv MOS of total width w over ng fingers, checked against the
+    kit's minimum L, the grid and the one-contact finger width."""
     if kind not in (NMOS, PMOS):
         raise ValueError(f"unknown MOS kind {kind!r}")
     l_min = rule("Gat.a3") if kind == NMOS else rule("Gat.a4")
@@ -238,37 +245,116 @@ def mos(kind: str, w: float, l: float, ng: int = 1, gate_side: str = "top", dumm
         raise ValueError(f"{kind}: W/ng = {w}/{ng} um is not on the {tech()['grid']} um grid")
     if wf < a + 2 * cc - 1e-9:
         raise ValueError(f"{kind}: finger width {wf} um below {a + 2 * cc} um (one contact)")
+    sd_end = _sd_end()
+    gate_x = tuple(_r(sd_end + i * (l + _sd_mid())) for i in range(ng))
+    col_x = (cc,) + tuple(_r(gx + l + cf) for gx in gate_x)
+    return Fingers(kind, wf, l, ng, gate_x, col_x, _r(2 * sd_end + ng * l + (ng - 1) * _sd_mid()))
+
+
+def _sd_end() -> float:
+    """Outer source/drain extension: one contact with its spaces (or Act.c)."""
+    return max(rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f"), rule("Act.c"))
+
+
+def _sd_mid() -> float:
+    """Diffusion between two fingers: one contact and its space to both gates."""
+    return 2 * rule("Cnt.f") + rule("Cnt.a")
+
+
+def _strap_w() -> float:
+    return rule("Cnt.a") + 2 * rule("M1.c1")
+
+
+def _contact_columns(cv: Canvas, f: Fingers, y0: float = 0.0) -> list[Box]:
+    """Contacts of every source/drain column over the Activ band y0..y0+wf; returns the
+    Metal1 strap box over each column (not drawn)."""
+    a, cc, m1e = rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1")
+    straps = []
+    for x in f.col_x:
+        cuts = [cv.rect("Cont", (x, y, _r(x + a), _r(y + a)))
+                for y in _fit(_r(y0 + cc), _r(y0 + f.wf - cc), a, rule("Cnt.b"))]
+        straps.append((_r(x - m1e), _r(cuts[0][1] - m1e), _r(x + a + m1e), _r(cuts[-1][3] + m1e)))
+    return straps
+
+
+def _gate_bar(cv: Canvas, x0: float, x1: float, y: float) -> Box:
+    """A contacted poly bar x0..x1 starting at height y; returns its Metal1 pad (drawn)."""
+    bar = (x0, y, x1, _r(y + rule("Cnt.a") + 2 * rule("Cnt.d")))
+    cv.rect("GatPoly", bar)
+    cuts = cut_array(cv, "Cont", grow(bar, -rule("Cnt.d")))
+    return cv.rect("Metal1", with_min_area(grow(union(*cuts), rule("M1.c1")), "Metal1"))
+
+
+def _bar_gap() -> float:
+    """Activ to the gate bar: the poly end cap, or the contact-on-poly space to Activ."""
+    return max(rule("Gat.c"), rule("Cnt.e") - rule("Cnt.d"))
+
+
+def _mos_wells(cv: Canvas, f: Fingers, y0: float = 0.0, y1: float | None = None) -> None:
+    """ThickGateOx, and for a PMOS its pSD (pSD.i1 around the gates) and NWell (NW.c1),
+    around the Activ band(s) from y0 to y1."""
+    act = (0, y0, f.length, f.wf if y1 is None else y1)
+    cv.rect("ThickGateOx", grow(act, max(rule("TGO.a"), rule("TGO.c"))))
+    if f.kind == PMOS:
+        cv.rect("pSD", grow(act, max(rule("pSD.c"), rule("pSD.i1") - _sd_end()), max(rule("pSD.c"), rule("pSD.i1"))))
+        cv.rect("NWell", grow(act, rule("NW.c1")))
+
+
+def _dummy_fingers(cv: Canvas, f: Fingers, y0: float, y1: float) -> None:
+    """Poly fingers of the same L beside both ends of the Activ (Gat.d away): the end
+    fingers then see the same neighbourhood as the inner ones."""
+    for x in (-rule("Gat.d") - f.l, f.length + rule("Gat.d")):
+        cv.rect("GatPoly", (_r(x), y0, _r(x + f.l), y1))
+
+
+def _via_on_strap(cv: Canvas, cut: str, strap: Box, top: bool) -> Box:
+    """One via at the top (or bottom) end of a vertical strap; returns the via box."""
+    r = cut_rule(cut)
+    vx = _r(strap[0] + snap_down((width(strap) - r.size) / 2))
+    vy = _r(strap[3] - r.enc_below - r.size) if top else _r(strap[1] + r.enc_below)
+    return cv.rect(cut, (vx, vy, _r(vx + r.size), _r(vy + r.size)))
+
+
+def _via_column(cv: Canvas, cut: str, strap: Box, y0: float, y1: float) -> list[Box]:
+    """A column of vias centred on a vertical strap between y0 and y1 (end caps inside)."""
+    r = cut_rule(cut)
+    vx = _r(strap[0] + snap_down((width(strap) - r.size) / 2))
+    e = max(r.enc_below, r.enc_above)
+    return [cv.rect(cut, (vx, y, _r(vx + r.size), _r(y + r.size))) for y in _fit(_r(y0 + e), _r(y1 - e), r.size, r.space)]
+
+
+@cache
+def _active_and_gates(cv: Canvas, f, l: float) -> tuple[float, Box]:
+    """Activ of a finger array and its gate fingers, joined by a poly bar beyond Activ and
+    contacted there (never over Activ); returns (bar y, the bar's Metal1)."""
+    cv.rect("Activ", (0, 0, f.length, f.wf))
+    bar_y = _r(f.wf + _bar_gap())
+    for gx in f.gate_x:
+        cv.rect("GatPoly", (gx, -rule("Gat.c"), _r(gx + l), bar_y))
+    return bar_y, _gate_bar(cv, f.gate_x[0], _r(f.gate_x[-1] + l), bar_y)
+
+
+@cache
+def mos(kind: str, w: float, l: float, ng: int = 1, gate_side: str = "top", dummies: bool = False) -> Device:
+    """hv MOS with `ng` fingers of W/ng each (um), shared source/drain diffusions.
+
+    Source columns (the even ones, outermost included) join on a Metal1 bus on the side away
+    from the gate contacts; drain columns go up through Via1 to a Metal2 bus beyond the gate
+    contact row; the gate fingers join in a poly bar contacted outside Activ (Metal1).
+    Ports: S (Metal1), D (Metal2), G (Metal1).  Bulk: a tap the caller places (ptap near an
+    NMOS, an ntap inside a PMOS's NWell, which the caller overlaps with this one)."""
+    f = fingers(kind, w, l, ng)
     if gate_side not in ("top", "bottom"):
         raise ValueError("gate_side is 'top' or 'bottom'")
     cell = gdstk.Cell(_name("nmos" if kind == NMOS else "pmos", w=float(w), l=float(l), ng=ng,
                             g=gate_side[0], d=int(dummies)))
     cv = Canvas(cell, mirror_y=gate_side == "bottom")
-    m1e = rule("M1.c1")
-    strap = a + 2 * m1e                          # Metal1 over one contact column
-    sd_end = max(cc + a + cf, rule("Act.c"))     # outer source/drain extension
-    sd_mid = 2 * cf + a                          # diffusion between two fingers
-    gate_x = [_r(sd_end + i * (l + sd_mid)) for i in range(ng)]
-    activ = cv.rect("Activ", (0, 0, _r(2 * sd_end + ng * l + (ng - 1) * sd_mid), wf))
-    col_x = [cc] + [_r(gx + l + cf) for gx in gate_x]
-
-    # gate: fingers joined by a poly bar beyond Activ, contacted there (never over Activ)
-    bar_gap = max(rule("Gat.c"), rule("Cnt.e") - rule("Cnt.d"))
-    bar = (gate_x[0], _r(wf + bar_gap), _r(gate_x[-1] + l), _r(wf + bar_gap + a + 2 * rule("Cnt.d")))
-    for gx in gate_x:
-        cv.rect("GatPoly", (gx, -rule("Gat.c"), _r(gx + l), bar[1]))
-    cv.rect("GatPoly", bar)
-    g_cuts = cut_array(cv, "Cont", grow(bar, -rule("Cnt.d")))
-    g_m1 = with_min_area(grow(union(*g_cuts), m1e), "Metal1")
-    cv.rect("Metal1", g_m1)
+    wf, strap = f.wf, _strap_w()
+    bar_y, g_m1 = _active_and_gates(cv, f, l)
     if dummies:
-        for x in (-rule("Gat.d") - l, activ[2] + rule("Gat.d")):
-            cv.rect("GatPoly", (_r(x), -rule("Gat.c"), _r(x + l), _r(wf + rule("Gat.c"))))
+        _dummy_fingers(cv, f, -rule("Gat.c"), _r(wf + rule("Gat.c")))
 
-    # source/drain contact columns
-    straps = []
-    for x in col_x:
-        cuts = [cv.rect("Cont", (x, y, _r(x + a), _r(y + a))) for y in _fit(cc, wf - cc, a, rule("Cnt.b"))]
-        straps.append((_r(x - m1e), _r(cuts[0][1] - m1e), _r(x + a + m1e), _r(cuts[-1][3] + m1e)))
+    straps = _contact_columns(cv, f)
     # a drain strap carries a Via1 and meets the Metal1 minimum area: lengthen it downwards
     v1 = cut_rule("Via1")
     d_len = snap_up(max(rule("M1.d") / strap, v1.size + 2 * v1.enc_below))
@@ -283,21 +369,232 @@ def mos(kind: str, w: float, l: float, ng: int = 1, gate_side: str = "top", dumm
     d_bus = (drains[0][0], d_bus0, drains[-1][2], _r(d_bus0 + strap))
     for d in drains:
         cv.rect("Metal1", d)
-        vx = _r(d[0] + snap_down((strap - v1.size) / 2))
-        vy = _r(d[3] - v1.enc_below - v1.size)
-        cv.rect("Via1", (vx, vy, _r(vx + v1.size), _r(vy + v1.size)))
-        cv.rect("Metal2", (d[0], _r(vy - v1.enc_above), d[2], d_bus[3]))
+        v = _via_on_strap(cv, "Via1", d, top=True)
+        cv.rect("Metal2", (d[0], _r(v[1] - v1.enc_above), d[2], d_bus[3]))
     cv.rect("Metal2", with_min_area(d_bus, "Metal2"))
-
-    # implants and wells
-    tgo = max(rule("TGO.a"), rule("TGO.c"))
-    act = (0, 0, activ[2], wf)
-    cv.rect("ThickGateOx", grow(act, tgo))
-    if kind == PMOS:
-        cv.rect("pSD", grow(act, max(rule("pSD.c"), rule("pSD.i1") - sd_end), max(rule("pSD.c"), rule("pSD.i1"))))
-        cv.rect("NWell", grow(act, rule("NW.c1")))
+    _mos_wells(cv, f)
     return Device(cell, {"S": cv.port("S", "Metal1", s_bus), "D": cv.port("D", "Metal2", d_bus),
                          "G": cv.port("G", "Metal1", g_m1)})
+
+
+PAIR_PATTERN = "ABBA"      # finger owners, repeated: common centroid along the row
+
+
+@cache
+def mos_pair(kind: str, w: float, l: float, ng: int, shared_gate: bool, dummies: bool = True) -> Device:
+    """Two matched MOS A and B (each w/l um over ng fingers, ng even) interdigitated as
+    ABBA ABBA ... (common centroid) with a common source and dummy fingers at both ends.
+    Diffusions alternate drain, source, drain, ...: every drain lies between two fingers of
+    one device, every source between an A and a B finger.
+
+    shared_gate: one poly bar on top joins all fingers (port G); A's drains rise on Metal2 to
+    a bus above it (DA), B's drop on Metal2 to a bus below the Metal1 source bus (DB, S).
+    Otherwise A's fingers join a bar on top (GA) and B's a bar below (GB); the drains leave
+    as above, beyond their gate bars, and the sources meet on a Metal2 bus across the middle
+    of the Activ (S, Metal2)."""
+    if ng % 2:
+        raise ValueError(f"mos_pair: ng={ng} must be even (pattern {PAIR_PATTERN})")
+    f = fingers(kind, 2 * w, l, 2 * ng)
+    owner = (PAIR_PATTERN * ng)[:2 * ng]
+    cell = gdstk.Cell(_name("pair" + ("n" if kind == NMOS else "p"), w=float(w), l=float(l), ng=ng, sg=int(shared_gate)))
+    cv = Canvas(cell)
+    wf, strap, a = f.wf, _strap_w(), rule("Cnt.a")
+    v1 = cut_rule("Via1")
+    cv.rect("Activ", (0, 0, f.length, wf))
+    straps = _contact_columns(cv, f)
+    # drain diffusion k (even) lies right of finger k-1 and left of finger k: one owner
+    drain_of = {k: owner[max(k - 1, 0)] for k in range(0, 2 * ng + 1, 2)}
+    gap = _bar_gap()
+    ports = {}
+    if shared_gate:
+        bar_y = _r(wf + gap)
+        for gx in f.gate_x:
+            cv.rect("GatPoly", (gx, -rule("Gat.c"), _r(gx + l), bar_y))
+        g = _gate_bar(cv, f.gate_x[0], _r(f.gate_x[-1] + l), bar_y)
+        ports["G"] = g
+        top_of_gates, bottom_of_gates = g[3], None
+    else:
+        # a bar on one side must clear the other device's finger ends by the poly space
+        far = _r(rule("Gat.c") + rule("Gat.b"))
+        bar_h = a + 2 * rule("Cnt.d")
+        for gx, o in zip(f.gate_x, owner):
+            y0 = -rule("Gat.c") if o == "A" else _r(-far - bar_h)
+            y1 = _r(wf + far + bar_h) if o == "A" else _r(wf + rule("Gat.c"))
+            cv.rect("GatPoly", (gx, y0, _r(gx + l), y1))
+        a_x = [gx for gx, o in zip(f.gate_x, owner) if o == "A"]
+        b_x = [gx for gx, o in zip(f.gate_x, owner) if o == "B"]
+        ports["GA"] = _gate_bar(cv, a_x[0], _r(a_x[-1] + l), _r(wf + far))
+        ports["GB"] = _gate_bar(cv, b_x[0], _r(b_x[-1] + l), _r(-far - bar_h))
+        top_of_gates, bottom_of_gates = ports["GA"][3], ports["GB"][1]
+    if dummies:
+        _dummy_fingers(cv, f, -rule("Gat.c"), _r(wf + rule("Gat.c")))
+
+    s_straps = straps[1::2]
+    for st in straps:
+        cv.rect("Metal1", st)
+    # drains: A up to a bus above the top gate bar, B down to a bus below everything else
+    dA = [straps[k] for k, o in drain_of.items() if o == "A"]
+    dB = [straps[k] for k, o in drain_of.items() if o == "B"]
+    bus_a0 = _r(top_of_gates + rule("Mn.b"))
+    ports["DA"] = (dA[0][0], bus_a0, dA[-1][2], _r(bus_a0 + strap))
+    for d in dA:
+        v = _via_on_strap(cv, "Via1", d, top=True)
+        cv.rect("Metal2", (d[0], _r(v[1] - v1.enc_above), d[2], ports["DA"][3]))
+    if shared_gate:
+        s_top = _r(min(st[1] for st in straps) - rule("M1.e"))
+        s_bus = (s_straps[0][0], _r(s_top - strap), s_straps[-1][2], s_top)
+        for st in s_straps:
+            cv.rect("Metal1", (st[0], s_bus[1], st[2], st[3]))
+        ports["S"] = cv.rect("Metal1", s_bus)
+        below = s_bus[1]
+    else:
+        mid = _r(snap_down(wf / 2 - strap / 2))
+        cap = _r(v1.enc_above - (strap - v1.size) / 2)      # M2 end cap beyond the end vias
+        s_bus = (_r(s_straps[0][0] - cap), mid, _r(s_straps[-1][2] + cap), _r(mid + strap))
+        for st in s_straps:
+            vy = _r(mid + snap_down((strap - v1.size) / 2))
+            vx = _r(st[0] + snap_down((strap - v1.size) / 2))
+            cv.rect("Via1", (vx, vy, _r(vx + v1.size), _r(vy + v1.size)))
+        ports["S"] = cv.rect("Metal2", s_bus)
+        below = bottom_of_gates
+    bus_b1 = _r(below - (0 if shared_gate else rule("Mn.b")))
+    ports["DB"] = (dB[0][0], _r(bus_b1 - strap), dB[-1][2], bus_b1)
+    for d in dB:
+        v = _via_on_strap(cv, "Via1", d, top=False)
+        cv.rect("Metal2", (d[0], ports["DB"][1], d[2], _r(v[3] + v1.enc_above)))
+    for k in ("DA", "DB"):
+        ports[k] = cv.rect("Metal2", with_min_area(ports[k], "Metal2"))
+    if not shared_gate:
+        m2 = [b for b in _layer_boxes(cell, "Metal2") if b != ports["S"]]
+        if any(_gap(b, ports["S"]) < rule("Mn.b") - 1e-9 for b in m2):
+            raise ValueError(f"mos_pair: finger width {wf} um leaves no room for the source bus between the drain vias")
+    _mos_wells(cv, f)
+    return Device(cell, {k: Port(k, "Metal2" if k in ("DA", "DB") or (k == "S" and not shared_gate) else "Metal1", b)
+                         for k, b in ports.items()})
+
+
+def _layer_boxes(cell: gdstk.Cell, name: str) -> list[Box]:
+    num, dt = layer(name)
+    out = []
+    for p in cell.get_polygons(layer=num, datatype=dt):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        out.append((_r(x0), _r(y0), _r(x1), _r(y1)))
+    return out
+
+
+def _gap(a: Box, b: Box) -> float:
+    """Euclidean distance between two boxes (0 when they touch or overlap)."""
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
+
+
+@cache
+def mos_strapped(kind: str, w: float, l: float, ng: int, gate_side: str = "top") -> Device:
+    """A power MOS (pass device, header): like mos(), but every drain column rises through
+    Via1..Via3 to a wide Metal3 + Metal4 strap over the half of the Activ next to the gate,
+    every source column to one over the half next to the source bus, so the device current
+    runs on two stacked wide straps
+    (each strap about wf/2 wide) instead of one contact-wide bus.  The source columns also
+    meet on a Metal1 bus below the Activ, where the caller drops them onto the bulk tap.
+    Ports: D, S (Metal4 straps), D3, S3 (the Metal3 straps under them), G (Metal1 gate bar on
+    top), SB (Metal1 source bus).  gate_side='bottom' mirrors it all about the Activ's
+    centre line: the gate bar below, the source bus above."""
+    f = fingers(kind, w, l, ng)
+    if gate_side not in ("top", "bottom"):
+        raise ValueError("gate_side is 'top' or 'bottom'")
+    cell = gdstk.Cell(_name("strap" + ("n" if kind == NMOS else "p"), w=float(w), l=float(l), ng=ng, g=gate_side[0]))
+    cv = Canvas(cell, mirror_y=gate_side == "bottom")
+    wf, strap = f.wf, _strap_w()
+    bar_y, g = _active_and_gates(cv, f, l)
+    straps = _contact_columns(cv, f)
+    s_top = _r(min(st[1] for st in straps) - rule("M1.e"))
+    s_bus = cv.rect("Metal1", (straps[0][0], _r(s_top - strap), straps[-1][2], s_top))
+    # the drain strap stops short of the Activ edge on the gate's side, so that a via stack
+    # on the gate bar (its Metal3 end cap) keeps Mn.e from it
+    riser_top = _r(g[1] + (g[3] - g[1]) / 2 - cut_rule("Via2").size / 2 - rule("Vn.c1"))
+    d_top = min(wf, snap_down(riser_top - rule("Mn.e")))
+    half = snap_down((d_top - rule("Mn.e")) / 2)
+    bands = {"S": (0.0, half), "D": (_r(d_top - half), d_top)}   # drain next to the gate, source next to its bus
+    if half < cut_rule("Via2").size + 2 * cut_rule("Via2").enc_below - 1e-9:
+        raise ValueError(f"mos_strapped: finger width {wf} um too narrow for two via straps")
+    for k, st in enumerate(straps):
+        role = "S" if k % 2 == 0 else "D"
+        cv.rect("Metal1", (st[0], s_bus[1], st[2], st[3]) if role == "S" else st)
+        y0, y1 = bands[role]
+        piece = (st[0], y0, st[2], y1)
+        cv.rect("Metal2", with_min_area(piece, "Metal2", along_x=False))
+        _via_column(cv, "Via1", piece, max(y0, st[1]), min(y1, st[3]))
+        _via_column(cv, "Via2", piece, y0, y1)
+    ports = {"G": cv.port("G", "Metal1", g), "SB": cv.port("SB", "Metal1", s_bus)}
+    for role, (y0, y1) in bands.items():
+        box = (0.0, y0, f.length, y1)
+        for m in ("Metal3", "Metal4"):
+            cv.rect(m, box)
+        cut_array(cv, "Via3", grow(box, -cut_rule("Via3").enc_below))
+        ports[role] = cv.port(role, "Metal4", box)
+        ports[role + "3"] = cv.port(role + "3", "Metal3", box)
+    _mos_wells(cv, f)
+    if gate_side == "bottom":           # back to Activ from y = 0 up
+        for poly in cell.polygons:
+            poly.translate(0, wf)
+        ports = {k: p.moved(0, wf) for k, p in ports.items()}
+    return Device(cell, ports)
+
+
+@cache
+def gate_cap(w: float, l: float, cols: int, rows: int, strip_h: float = 1.0) -> Device:
+    """An NMOS gate capacitor (source, drain and bulk on one net) of cols x rows fingers of
+    w/(cols*rows) um each: `rows` Activ strips under `cols` poly stripes that run across all
+    of them (the gaps are field oxide, so every crossing is one finger).  Every diffusion
+    column's Metal1 runs down to a ptap strip below; the stripes are contacted above the top
+    strip and joined by a Metal1 bus, doubled on Metal2 and fed up to a Metal4 strip
+    `strip_h` um high over it.  Ports: G (the Metal4 strip), G1 (the Metal1 bus), B (the tap's
+    Metal1)."""
+    ng = cols * rows
+    f = fingers(NMOS, w, l, ng)
+    f = Fingers(NMOS, f.wf, l, cols, f.gate_x[:cols], f.col_x[:cols + 1],
+                _r(2 * _sd_end() + cols * l + (cols - 1) * _sd_mid()))
+    cell = gdstk.Cell(_name("gatecap", w=float(w), l=float(l), c=cols, r=rows))
+    cv = Canvas(cell)
+    pitch = _r(f.wf + max(rule("Act.b"), rule("Gat.b1")))   # a stripe's gates in two strips are Gat.b1 apart
+    top = _r((rows - 1) * pitch + f.wf)
+    straps = []
+    for j in range(rows):
+        cv.rect("Activ", (0, _r(j * pitch), f.length, _r(j * pitch + f.wf)))
+        straps.append(_contact_columns(cv, f, _r(j * pitch)))
+    # the tap below: pSD keeps pSD.j1 from the gates, its Activ Gat.d from the poly ends
+    t_top = -snap_up(max(rule("pSD.j1") + rule("pSD.c1"), rule("Gat.c") + rule("Gat.d"), rule("Act.b")))
+    tap_act = (0, _r(t_top - _tap_width()), f.length, t_top)
+    cv.rect("Activ", tap_act)
+    cv.rect("pSD", grow(tap_act, rule("pSD.c1")))
+    t_m1 = cv.rect("Metal1", grow(union(*cut_array(cv, "Cont", grow(tap_act, -rule("Cnt.c")))), rule("M1.c1")))
+    # gate contacts: a row on each stripe above the top strip, clear of the column tops by M1.e
+    col_top = max(s[3] for s in straps[-1])
+    cut_y = _r(max(top + rule("Cnt.e"), col_top + rule("M1.e") + rule("M1.c1")))
+    g_m1 = (0.0, _r(cut_y - rule("M1.c1")), f.length,
+            _r(cut_y + max(rule("Cnt.a") + rule("M1.c1"), cut_rule("Via1").size + 2 * cut_rule("Via1").enc_below - rule("M1.c1"))))
+    for gx in f.gate_x:
+        cv.rect("GatPoly", (gx, -rule("Gat.c"), _r(gx + l), _r(cut_y + rule("Cnt.a") + rule("Cnt.d"))))
+        cut_array(cv, "Cont", (_r(gx + rule("Cnt.d")), cut_y, _r(gx + l - rule("Cnt.d")), _r(cut_y + rule("Cnt.a"))))
+    cv.rect("Metal1", g_m1)
+    for k in range(cols + 1):
+        x0, x1 = straps[0][k][0], straps[0][k][2]
+        cv.rect("Metal1", (x0, t_m1[1], x1, straps[-1][k][3]))
+    # the gate bus carries the capacitor's current: Metal2 over it, and a Metal4 strip above
+    # fed through a Via2/Via3 stack on every stripe
+    cv.rect("Metal2", g_m1)
+    cut_array(cv, "Via1", grow(g_m1, -cut_rule("Via1").enc_below))
+    strip = (0.0, g_m1[1], f.length, _r(g_m1[1] + strip_h))
+    cv.rect("Metal4", strip)
+    for gx in f.gate_x:
+        c = _r(gx + l / 2)
+        pad = (_r(c - 0.3), g_m1[1], _r(c + 0.3), g_m1[3])
+        cv.rect("Metal3", with_min_area(pad, "Metal3", along_x=True))
+        for cut in ("Via2", "Via3"):
+            cut_array(cv, cut, grow(pad, -cut_rule(cut).enc_below))
+    cv.rect("ThickGateOx", grow((0, tap_act[1], f.length, top), max(rule("TGO.a"), rule("TGO.c"))))
+    return Device(cell, {"G": Port("G", "Metal4", strip), "G1": Port("G1", "Metal1", g_m1), "B": Port("B", "Metal1", t_m1)})
 
 
 def mos_from_netlist(m) -> Device:
@@ -337,6 +634,26 @@ def tap(kind: str, length: float, vertical: bool = False, tgo: bool = True) -> D
     if tgo:
         cv.rect("ThickGateOx", grow(act, max(rule("TGO.a"), snap_up((rule("TGO.f") - tw) / 2))))
     return Device(cell, {"T": cv.port("T", "Metal1", m1)})
+
+
+def draw_tap_rail(cv: Canvas, kind: str, x0: float, x1: float, y: float) -> Port:
+    """A tie rail along x from x0 to x1 (Activ bottom at y) that continues a rail abutted
+    at either end: Activ and Metal1 run to both ends (they merge with the neighbour's), the
+    contacts stay Cnt.b/2 inside them (Cnt.b to the neighbour's).  ptap: pSD around it;
+    ntap: NWell around it (NW.e1).  Returns the Metal1 as port T."""
+    if kind not in TAP_KINDS:
+        raise ValueError(f"tap kind is one of {TAP_KINDS}")
+    tw, cc = _tap_width(), rule("Cnt.c")
+    act = cv.rect("Activ", (x0, y, x1, _r(y + tw)))
+    end = snap_up(max(cc, rule("Cnt.b") / 2))
+    cut_array(cv, "Cont", (_r(x0 + end), _r(y + cc), _r(x1 - end), _r(y + tw - cc)))
+    inset = cc - rule("M1.c1")
+    m1 = cv.rect("Metal1", (x0, _r(y + inset), x1, _r(y + tw - inset)))
+    if kind == "ptap":
+        cv.rect("pSD", grow(act, rule("pSD.c1")))
+    else:
+        cv.rect("NWell", grow(act, rule("NW.e1")))
+    return Port("T", "Metal1", m1)
 
 
 def _ring_sides(outer: Box, w: float) -> dict[str, Box]:
@@ -427,40 +744,104 @@ def iso_pwell(inner_w: float, inner_h: float) -> Device:
 
 
 # --------------------------------------------------------------------------- passives
+def _res_rules(kind: str) -> dict:
+    """The rule values of one poly resistor kind (rppd or rhigh) that shape its drawing."""
+    if kind not in ("rppd", "rhigh"):
+        raise ValueError("kind is rppd or rhigh")
+    if kind == "rppd":
+        return {"w_min": rule("Rppd.a"), "l_min": rule("Rppd.e"), "sal_cont": rule("Rppd.c"),
+                "implant": rule("Rppd.b"), "ext": rule("Rppd.d")}
+    return {"w_min": rule("Rhi.a"), "l_min": rule("Rhi.f"), "sal_cont": rule("Rhi.d"),
+            "implant": rule("Rhi.c"), "ext": rule("Rhi.e")}
+
+
+def _res_head() -> tuple[float, float]:
+    """Poly head beyond each end of a resistor body (its contact column), and its pad width."""
+    a, cd = rule("Cnt.a"), rule("Cnt.d")
+    return a + cd, a + 2 * rule("M1.c1")
+
+
+def _res_segment(cv: Canvas, kind: str, w: float, l: float, y: float) -> tuple[Box, Box]:
+    """One resistor body (0..l along x, y..y+w) with its contact heads and their Metal1 pads
+    (returned: left, right); the implant, SalBlock and EXTBlock layers are the caller's."""
+    r = _res_rules(kind)
+    a, cd, m1e = rule("Cnt.a"), rule("Cnt.d"), rule("M1.c1")
+    head = r["sal_cont"] + a + cd
+    cv.rect("GatPoly", (-head, y, _r(l + head), _r(y + w)))
+    cv.rect("PolyRes", (0, y, l, _r(y + w)))
+    pads = []
+    for x in (-r["sal_cont"] - a, l + r["sal_cont"]):
+        cuts = [cv.rect("Cont", (_r(x), yy, _r(x + a), _r(yy + a)))
+                for yy in _fit(_r(y + cd), _r(y + w - cd), a, rule("Cnt.b"))]
+        pad = with_min_area(grow(union(*cuts), m1e), "Metal1", along_x=False)
+        pads.append(cv.rect("Metal1", pad))
+    return pads[0], pads[1]
+
+
+def _res_implants(cv: Canvas, kind: str, l: float, y0: float, y1: float) -> None:
+    """SalBlock over the bodies (Rppd.c/Rhi.d fix its x edges), pSD (+ nSD for rhigh, Rhi.b)
+    and EXTBlock around the poly, over all the segments between y0 and y1."""
+    r = _res_rules(kind)
+    head = r["sal_cont"] + rule("Cnt.a") + rule("Cnt.d")
+    poly = (-head, y0, _r(l + head), y1)
+    cv.rect("SalBlock", (0, _r(y0 - rule("Sal.c")), l, _r(y1 + rule("Sal.c"))))
+    cv.rect("pSD", grow(poly, r["implant"]))
+    if kind == "rhigh":
+        cv.rect("nSD", grow(poly, r["implant"]))          # identical to pSD (Rhi.b)
+    cv.rect("EXTBlock", grow(poly, r["ext"]))
+
+
+def _check_res(kind: str, w: float, l: float) -> None:
+    r = _res_rules(kind)
+    if w < r["w_min"] - 1e-9 or l < r["l_min"] - 1e-9 or not (on_grid(w) and on_grid(l)):
+        raise ValueError(f"{kind}: w={w} um >= {r['w_min']}, l={l} um >= {r['l_min']}, both on grid")
+
+
 @cache
 def poly_resistor(w: float, l: float, kind: str = "rppd") -> Device:
     """rppd (pSD) or rhigh (pSD + nSD) poly resistor, body w x l um along x, contact heads
     at both ends.  The LVS deck takes the body as PolyRes AND EXTBlock AND pSD AND SalBlock
     (plus nSD for rhigh): W is the body edge shared with the heads, L the SalBlock length.
     Its third terminal is the substrate under it.  Ports A (left), B (right), Metal1."""
-    if kind not in ("rppd", "rhigh"):
-        raise ValueError("kind is rppd or rhigh")
-    r = "Rppd" if kind == "rppd" else "Rhi"
-    w_min, l_min = rule(f"{r}.a"), rule("Rppd.e" if kind == "rppd" else "Rhi.f")
-    if w < w_min - 1e-9 or l < l_min - 1e-9 or not (on_grid(w) and on_grid(l)):
-        raise ValueError(f"{kind}: w={w} um >= {w_min}, l={l} um >= {l_min}, both on grid")
+    _check_res(kind, w, l)
     cell = gdstk.Cell(_name(kind, w=float(w), l=float(l)))
     cv = Canvas(cell)
-    a, cd, m1e = rule("Cnt.a"), rule("Cnt.d"), rule("M1.c1")
-    sal_cont = rule(f"{r}.c" if kind == "rppd" else "Rhi.d")   # exact SalBlock-to-Cont distance
-    head = sal_cont + a + cd
-    poly = (-head, 0, l + head, w)
-    cv.rect("GatPoly", poly)
-    cv.rect("PolyRes", (0, 0, l, w))
-    cv.rect("SalBlock", (0, -rule("Sal.c"), l, w + rule("Sal.c")))
-    enc = rule(f"{r}.b") if kind == "rppd" else rule("Rhi.c")
-    cv.rect("pSD", grow(poly, enc))
-    if kind == "rhigh":
-        cv.rect("nSD", grow(poly, enc))               # identical to pSD (Rhi.b)
-    cv.rect("EXTBlock", grow(poly, rule(f"{r}.d" if kind == "rppd" else "Rhi.e")))
-    ports = {}
-    for name, x in (("A", -sal_cont - a), ("B", l + sal_cont)):
-        cuts = [cv.rect("Cont", (x, y, _r(x + a), _r(y + a))) for y in _fit(cd, w - cd, a, rule("Cnt.b"))]
-        pad = grow(union(*cuts), m1e)
-        pad = with_min_area(pad, "Metal1", along_x=False)
-        cv.rect("Metal1", pad)
-        ports[name] = cv.port(name, "Metal1", pad)
-    return Device(cell, ports)
+    a, b = _res_segment(cv, kind, w, l, 0.0)
+    _res_implants(cv, kind, l, 0.0, w)
+    return Device(cell, {"A": cv.port("A", "Metal1", a), "B": cv.port("B", "Metal1", b)})
+
+
+def res_string_pitch(w: float) -> float:
+    """Pitch of the segments of a resistor string: body width plus the poly space, or the
+    Metal1 space between the pads of neighbouring heads if that is larger."""
+    pad = with_min_area((0, 0, _res_head()[1], snap_up(w - 2 * rule("Cnt.d") + 2 * rule("M1.c1"))), "Metal1", along_x=False)
+    return snap_up(max(w + rule("Gat.b"), height(pad) + rule("M1.b"), w + rule("Cnt.b")))
+
+
+@cache
+def resistor_string(w: float, l_seg: float, n: int, kind: str = "rppd") -> Device:
+    """n equal poly resistor segments (w x l_seg um, along x) stacked in y and joined in
+    series at alternate ends by Metal1: a long resistor folded into a compact block.  The
+    kit's LVS extracts one resistor per segment and merges a series chain whose inner nodes
+    carry nothing else (res combiner, on by default) into one of the summed length.
+    Ports N0..Nn: the node before segment 0, between segments, after the last (Metal1)."""
+    _check_res(kind, w, l_seg)
+    if n < 1:
+        raise ValueError("a resistor string has at least one segment")
+    cell = gdstk.Cell(_name(f"{kind}str", w=float(w), l=float(l_seg), n=n))
+    cv = Canvas(cell)
+    p = res_string_pitch(w)
+    pads = [_res_segment(cv, kind, w, l_seg, _r(i * p)) for i in range(n)]
+    _res_implants(cv, kind, l_seg, 0.0, _r((n - 1) * p + w))
+    # node k sits at the left end of segment k for even k (the string snakes right, left, ...)
+    ends = [pads[0][0]]
+    for i in range(n):
+        out = pads[i][1] if i % 2 == 0 else pads[i][0]
+        if i + 1 < n:
+            nxt = pads[i + 1][1] if i % 2 == 0 else pads[i + 1][0]
+            cv.rect("Metal1", union(out, nxt))
+        ends.append(out)
+    return Device(cell, {f"N{k}": cv.port(f"N{k}", "Metal1", b) for k, b in enumerate(ends)})
 
 
 @cache
@@ -489,6 +870,16 @@ def place(parent: gdstk.Cell, dev: Device, x: float, y: float, prefix: str = "")
         raise ValueError(f"placement ({x}, {y}) off grid")
     parent.add(gdstk.Reference(dev.cell, (x, y)))
     return {prefix + k: p.moved(x, y) for k, p in dev.ports.items()}
+
+
+def translate(cell: gdstk.Cell, dx: float, dy: float) -> None:
+    """Move everything drawn in a cell (polygons, references, labels) by (dx, dy)."""
+    for p in cell.polygons:
+        p.translate(dx, dy)
+    for r in cell.references:
+        r.origin = (_r(r.origin[0] + dx), _r(r.origin[1] + dy))
+    for lb in cell.labels:
+        lb.origin = (_r(lb.origin[0] + dx), _r(lb.origin[1] + dy))
 
 
 def library(cells: list[gdstk.Cell], name: str = "blquad") -> gdstk.Library:

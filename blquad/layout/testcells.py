@@ -232,11 +232,77 @@ def planted_spacing_cell() -> TestCell:
     return TestCell(cell, drc_clean=False)
 
 
+def _with_tap(name: str, dev: dv.Device, kind: str, labels: dict[str, str]) -> gdstk.Cell:
+    """A generated device above a tie strip of its bulk (ptap for NMOS, ntap for PMOS, one
+    NWell over both), one ThickGateOx over all, ports labelled as `labels` says (port -> net;
+    'T' is the tie)."""
+    cell = gdstk.Cell(name)
+    cv = dv.Canvas(cell)
+    ports = dv.place(cell, dev, 0, 0)
+    core = dv.union(*(b for n in ("Activ", "GatPoly", "Metal1", "Metal2", "pSD") for b in dv._layer_boxes(dev.cell, n)))
+    tie = dv.tap("ptap" if kind == dv.NMOS else "ntap", dv.width(core))
+    ty = dv.snap_down(core[1] - rule("M1.e") - 0.3 - tie.ports["T"].box[3])
+    tports = dv.place(cell, tie, dv.snap_down(core[0]), ty)
+    tb = dv.shift(tie.bbox(), dv.snap_down(core[0]), ty)
+    _tgo_over(cv, dev.bbox(), tb)
+    if kind == dv.PMOS:
+        nw = dv._layer_boxes(dev.cell, "NWell") + dv._layer_boxes(tie.cell, "NWell")
+        cv.rect("NWell", dv.union(*nw[:-1], dv.shift(nw[-1], dv.snap_down(core[0]), ty)))
+    _label_all(cv, {**ports, **tports}, labels)
+    return cell
+
+
+def pair_cell(kind: str, w: float, l: float, ng: int, shared_gate: bool) -> TestCell:
+    """An interdigitated pair over its tie; schematic: two devices with a common source."""
+    d = dv.mos_pair(kind, w, l, ng, shared_gate)
+    name = "tc_" + d.cell.name
+    gates = {"G": "G"} if shared_gate else {"GA": "GA", "GB": "GB"}
+    cell = _with_tap(name, d, kind, {"DA": "DA", "DB": "DB", "S": "S", "T": "B", **gates})
+    ga, gb = ("G", "G") if shared_gate else ("GA", "GB")
+    sch = Subckt(name, ("DA", "DB", "S", "B") + tuple(gates.values()),
+                 (Mos("MA", "DA", ga, "S", "B", kind, w * 1e-6, l * 1e-6, ng), Mos("MB", "DB", gb, "S", "B", kind, w * 1e-6, l * 1e-6, ng)))
+    return TestCell(cell, sch)
+
+
+def strapped_cell(kind: str = dv.PMOS, w: float = 10.0, l: float = 0.4, ng: int = 4, gate_side: str = "top") -> TestCell:
+    d = dv.mos_strapped(kind, w, l, ng, gate_side)
+    name = "tc_" + d.cell.name
+    cell = _with_tap(name, d, kind, {"D": "D", "S": "S", "G": "G", "T": "B"})
+    sch = Subckt(name, ("D", "G", "S", "B"), (Mos("M1", "D", "G", "S", "B", kind, w * 1e-6, l * 1e-6, ng),))
+    return TestCell(cell, sch)
+
+
+def gate_cap_cell(w: float = 8.0, l: float = 2.0, cols: int = 2, rows: int = 2) -> TestCell:
+    d = dv.gate_cap(w, l, cols, rows)
+    name = "tc_" + d.cell.name
+    cell = gdstk.Cell(name)
+    cv = dv.Canvas(cell)
+    ports = dv.place(cell, d, 0, 0)
+    _label_all(cv, ports, {"G": "G", "B": "B"})
+    sch = Subckt(name, ("G", "B"), (Mos("C1", "B", "G", "B", "B", dv.NMOS, w * 1e-6, l * 1e-6, cols * rows),))
+    return TestCell(cell, sch)
+
+
+def resistor_string_cell(kind: str = "rhigh", w: float = 0.5, l_seg: float = 4.0, n: int = 3) -> TestCell:
+    """A folded resistor string; the schematic is ONE resistor of the summed length."""
+    d = dv.resistor_string(w, l_seg, n, kind)
+    name = "tc_" + d.cell.name
+    cell = gdstk.Cell(name)
+    cv = dv.Canvas(cell)
+    rp = dv.place(cell, d, 0, 0)
+    tp = dv.place(cell, dv.tap("ptap", 3.0, tgo=False), 0, snap_up(d.bbox()[3] + 1.0))
+    _label_all(cv, {**rp, **tp}, {"N0": "A", f"N{n}": "B", "T": "SUB"})
+    sch = Subckt(name, ("A", "B", "SUB"), (Res("R1", "A", "B", "SUB", kind, w * 1e-6, n * l_seg * 1e-6),))
+    return TestCell(cell, sch)
+
+
 def all_cells() -> dict[str, TestCell]:
     """The cells under the DRC top: every generator's test cell and the planted error."""
     cells = [mos_cell(*v) for v in MOS_VARIANTS] + [
         ring_cell("ptap"), ring_cell("ntap"), iso_cell(), tap_cell("ptap"), tap_cell("ntap"),
         resistor_cell("rppd"), resistor_cell("rhigh"), mim_cell(), routing_cell(), nmos_pair_cell("tc_nmos_pair"),
+        pair_cell(dv.PMOS, 8.0, 1.0, 2, False), pair_cell(dv.NMOS, 4.0, 2.0, 2, True), strapped_cell(),
+        strapped_cell(dv.NMOS, 4.0, 0.45, 2, "bottom"), gate_cap_cell(), resistor_string_cell(), resistor_string_cell("rppd", 0.5, 3.0, 4),
         nmos_pair_cell("tc_nmos_pair_open", gate_wire=False), nmos_pair_cell("tc_nmos_pair_short", drain_short=True),
         planted_spacing_cell()]
     return {c.cell.name: c for c in cells}

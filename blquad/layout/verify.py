@@ -248,3 +248,12 @@ def render_png(gds: Path, cell: str, png: Path, size: int = 800) -> Path:
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), size, size)
     return png
+
+
+def out_dir_arg(argv: list[str], default: Path, module: str) -> Path:
+    """The optional output folder of a layout main; an option-like argument is a mistake,
+    not a folder to create."""
+    if len(argv) > 1 or (argv and argv[0].startswith("-")):
+        raise SystemExit(f"usage: python -m {module} [out_dir]  (builds the GDS, runs the kit's DRC and LVS; "
+                         f"default out_dir {default})")
+    return Path(argv[0]) if argv else default

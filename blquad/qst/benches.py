@@ -5,6 +5,7 @@ Full form (release): every process x temperature x supply corner, 4 periods, 200
 from __future__ import annotations
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -48,14 +49,14 @@ ALL_BENCHES = ("dc", "triangle", "staircase")
 
 
 def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", short: bool = True,
-         mc_samples: int = 30, params: dict | None = None, benches_only=ALL_BENCHES) -> list[sim.Job]:
+         mc_samples: int = 30, params: dict | None = None, benches_only=ALL_BENCHES, options: str = "") -> list[sim.Job]:
     params = params or {}
     points = reference_staircase()
     hold = points[1][0] - points[0][0]
     t_stop = points[-1][0] + hold
     out = []
     for c in corners:
-        out += [j for j in (
+        out += [replace(j, options=options) for j in (
             sim.Job(BENCHES / "dc.cir", c, netlist, subckt, tag, dict(dc_step=DC_STEP, **params)),
             sim.Job(BENCHES / "triangle.cir", c, netlist, subckt, tag,
                     dict(f_tri=F_TRIANGLE, n_periods=2 if short else 4, **params)),
@@ -71,7 +72,8 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
                 break
             out.append(sim.Job(BENCHES / "mc.cir", pdk.Corner("tt", 27, mismatch=True), netlist, subckt,
                                f"{tag}_{i}" if tag else str(i),
-                               dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=MC_SEED + i * per, **params)))
+                               dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=MC_SEED + i * per, **params),
+                               options=options))
     return out
 
 
@@ -103,11 +105,13 @@ def measure_job(job: sim.Job, folder: Path) -> list[tuple[str, dict]]:
 
 def run(corners=None, run_name: str = "schematic", netlist: Path = NETLIST, subckt: str = "qst",
         short: bool = True, mc_samples: int | None = None, tag: str = "",
-        benches_only=ALL_BENCHES) -> list[tuple[str, str, dict]]:
-    """Simulate, measure and store (spec.save) every qst bench; returns (bench, corner, figures)."""
+        benches_only=ALL_BENCHES, options: str = "") -> list[tuple[str, str, dict]]:
+    """Simulate, measure and store (spec.save) every qst bench; returns (bench, corner, figures).
+    `options`: extra .options for the decks (e.g. "klu" on an extracted netlist)."""
     corners = corners or (pdk.CI_CORNERS if short else pdk.FULL_CORNERS)
     mc_samples = (30 if short else 200) if mc_samples is None else mc_samples
-    js = jobs(corners, netlist, subckt, tag or run_name, short, mc_samples, benches_only=benches_only)
+    js = jobs(corners, netlist, subckt, tag or run_name, short, mc_samples, benches_only=benches_only,
+              options=options)
     folders = sim.run_all(js)
     results = []
     for job, folder in zip(js, folders):

@@ -6,6 +6,20 @@ rail, so all three see the same bias and share one sizing.  Each decision is tra
 0-3 V signal (differential cascode-voltage-switch level shifters), decoded in 3 V logic and
 drives one of four switches that connect vout to vdd3, vdd2, vdd1 or vss with at least 2 V
 of gate drive: in 0,1,2,3 V -> out 3,2,1,0 V.
+
+Speed: on a 1 V span the hv devices (Vt ~0.7 V at ss/-40 C) switch in weak inversion, so
+every 1 V-span stage costs nanoseconds.  Each comparator output therefore drives its first
+level shifter directly on one input and one span inverter on the other: one edge of each
+loop crosses no span inverter, the other one.  The shifter type picks which edge is direct
+(PMOS inputs: x falling, i.e. vin rising; NMOS inputs: x rising, i.e. vin falling).
+
+A shifter output has one fast edge (pulled by an input device) and one slow one (its weak
+latch flipping), and a switch gate must follow both edges of its loop, so each loop pays one
+latch flip on one of its edges, and no more: the top loop shifts 2-3 V to 0-3 V in one step
+(a second step would add a second flip), the decode reads each shifter output whose latch
+flip falls on the edge with the most room (t1: vin falling; t2: vin falling; t3: vin
+rising), and a latch output drives one small inverter only (t1 and t3 are buffered before
+the decode's larger gates and the switch), so that its flip is short.
 """
 from __future__ import annotations
 
@@ -26,13 +40,16 @@ def mos(name, d, g, s, b, kind, wl) -> Mos:
 
 
 def schmitt(z: QstSizes, name: str = "qst_schmitt") -> Subckt:
-    """Six-transistor Schmitt comparator on the span lo..hi; out = hi for in low."""
-    return Subckt(name, ("in", "out", "hi", "lo"), (
-        mos("P1", "ps", "in", "hi", "hi", P, z.p_stack),
-        mos("P2", "out", "in", "ps", "hi", P, z.p_stack),
+    """Six-transistor Schmitt comparator on the span lo..hi; out = hi for in low.  Its inner
+    node ps is a port too: on a falling input ps rises to hi as soon as P1 wins over the
+    feedback P3, nanoseconds before P2 has raised the output (and it reaches hi, where the
+    output may stop short of it while the input returns)."""
+    return Subckt(name, ("in", "out", "hi", "lo", "ps"), (
+        mos("P1", "ps", "in", "hi", "hi", P, z.p_rail),
+        mos("P2", "out", "in", "ps", "hi", P, z.p_out),
         mos("P3", "lo", "out", "ps", "hi", P, z.p_feedback),
-        mos("N1", "out", "in", "ns", "lo", N, z.n_stack),
-        mos("N2", "ns", "in", "lo", "lo", N, z.n_stack),
+        mos("N1", "out", "in", "ns", "lo", N, z.n_out),
+        mos("N2", "ns", "in", "lo", "lo", N, z.n_rail),
         mos("N3", "hi", "out", "ns", "lo", N, z.n_feedback),
     ), doc="qst_schmitt: six-transistor Schmitt comparator; N3/P3 are the feedback devices")
 
@@ -55,14 +72,15 @@ def shift_n(name: str, w_in, w_latch) -> Subckt:
     ))
 
 
-def shift_p(name: str, w_in, w_latch) -> Subckt:
+def shift_p(name: str, w_in, w_latch, w_latch_b=None) -> Subckt:
     """The mirror image: PMOS inputs sourced at `src` against an NMOS latch on `bot`:
-    q goes to `src` when `a` is low."""
+    q goes to `src` when `a` is low.  `w_latch_b`: the latch device on qb where it differs
+    from the one on q (NA pulls q down, NB pulls qb down)."""
     return Subckt(name, ("a", "ab", "q", "qb", "src", "bot"), (
         mos("PA", "q", "a", "src", "src", P, w_in),
         mos("PB", "qb", "ab", "src", "src", P, w_in),
         mos("NA", "q", "qb", "bot", "bot", N, w_latch),
-        mos("NB", "qb", "q", "bot", "bot", N, w_latch),
+        mos("NB", "qb", "q", "bot", "bot", N, w_latch_b or w_latch),
     ))
 
 
@@ -90,33 +108,50 @@ FAULTS = {
 }
 
 
+SPANS = {1: ("vdd3", "vdd2"), 2: ("vdd2", "vdd1"), 3: ("vdd1", "vss")}
+# the span inverter of each comparator, skewed for the edge that goes through it (QstSizes)
+SPAN_INVERTER = {1: "qst_inv_span1", 2: "qst_inv_span2", 3: "qst_inv_span2"}
+# the comparator node each span inverter reads: x (output) or p (inner node ps), see core()
+INVERTER_INPUT = {1: "p", 2: "x", 3: "x"}
+
+
 def core(z: QstSizes, fault: str | None = None) -> Subckt:
     """The whole trigger.  Comparator k (1 top, 2 middle, 3 bottom) gives xk, low when vin
-    is above its loop; two span inverters buffer it (xkb, xkc); level shifters carry the
-    decision to 0-3 V logic tk ('vin above loop k'), in two steps where one step would
-    pit 1 V of gate drive against a 3 V latch; a NAND/NOR decode picks one output switch."""
+    is above its loop, and its span inverter xkb; level shifters carry the decision to 0-3 V
+    logic tk ('vin above loop k'), in two steps where one step would pit 1 V of gate drive
+    against a 3 V latch on the middle loop; a NAND/NOR decode picks one output switch."""
     X = Inst
-    spans = {1: ("vdd3", "vdd2"), 2: ("vdd2", "vdd1"), 3: ("vdd1", "vss")}
     items = []
-    for k, (hi, lo) in spans.items():
+    for k, (hi, lo) in SPANS.items():
         comparator = "qst_schmitt_fault" if (fault == "feedback_2" and k == 2) else "qst_schmitt"
-        items += [X(f"C{k}", comparator, ("vin", f"x{k}", hi, lo)),
-                  X(f"I{k}A", "qst_inv_span1", (f"x{k}", f"x{k}b", hi, lo)),
-                  X(f"I{k}B", "qst_inv_span2", (f"x{k}b", f"x{k}c", hi, lo))]
+        items += [X(f"C{k}", comparator, ("vin", f"x{k}", hi, lo, f"p{k}"))]
+    # The rising-input edge leaves each comparator at its output xk, the falling-input edge
+    # at its inner node pk (see schmitt): the top loop's span inverter serves the falling
+    # edge and reads p1; the others serve the rising edge and read x2/x3 (their shifters
+    # take the falling edge straight from p2/p3).
+    items += [X(f"I{k}A", SPAN_INVERTER[k], (f"{INVERTER_INPUT[k]}{k}", f"x{k}b", hi, lo)) for k, (hi, lo) in SPANS.items()]
     items += [
-        # top: 2-3 V -> 1-3 V (PMOS inputs, latch on vdd1) -> 0-3 V
-        X("L1A", "qst_shift_p1", ("x1c", "x1b", "u1", "u1b", "vdd3", "vdd1")),
-        X("L1B", "qst_shift_p2", ("u1b", "u1", "t1", "t1b", "vdd3", "vss")),
-        # middle: 1-2 V -> 1-3 V (NMOS inputs on vdd1) -> 0-3 V
-        X("L2A", "qst_shift_n", ("x2b", "x2c", "u2", "u2b", "vdd1", "vdd3")),
+        # top: 2-3 V -> 0-3 V in one step (PMOS inputs on vdd3, latch on vss; x1 direct: t1
+        # rises with vin rising; vin falling raises t1b through I1A and t1 falls with the latch)
+        X("L1", "qst_shift_p1", ("x1", "x1b", "t1", "t1b", "vdd3", "vss")),
+        # middle: 1-2 V -> 1-3 V (NMOS inputs on vdd1; p2 direct: vin falling) -> 0-3 V
+        X("L2A", "qst_shift_n2", ("x2b", "p2", "u2", "u2b", "vdd1", "vdd3")),
         X("L2B", "qst_shift_p2", ("u2b", "u2", "t2", "t2b", "vdd3", "vss")),
-        # bottom: 0-1 V -> 0-3 V (NMOS inputs on vss)
-        X("L3", "qst_shift_n", ("x3b", "x3c", "t3", "t3b", "vss", "vdd3")),
-        # decode: exactly one switch on per input band
-        X("G3", "qst_inv_logic", ("t3b", "g3", "vdd3", "vss")),
-        X("G2", "qst_nand2", ("t3", "t2b", "g2", "vdd3", "vss")),
-        X("G1", "qst_nor2", ("t2b", "t1", "g1", "vdd3", "vss")),
-        X("G0", "qst_inv_logic", ("t1b", "g0", "vdd3", "vss")),
+        # bottom: 0-1 V -> 0-3 V (NMOS inputs on vss; p3 direct: vin falling, the slow edge
+        # of the bottom loop, whose PMOS flip comes after the input has turned at 0 V)
+        X("L3", "qst_shift_n", ("x3b", "p3", "t3", "t3b", "vss", "vdd3")),
+        # decode: exactly one switch on per input band.  t3 falls straight from x3 (vin
+        # falling) and drives one inverter: its latch flip (vin rising) stays short; the
+        # NAND reads the buffered g3.  t2 rises on the middle loop's slower edge (vin rising)
+        # one latch flip before t2b would fall.  t1 rises straight from x1 (vin rising),
+        # buffered twice (its latch flip, vin falling, sees one inverter), and is SW0's gate.
+        X("G3A", "qst_inv_logic", ("t3", "t3n", "vdd3", "vss")),
+        X("G3", "qst_inv_logic", ("t3n", "g3", "vdd3", "vss")),
+        X("G2A", "qst_inv_logic", ("t2", "t2n", "vdd3", "vss")),
+        X("G2", "qst_nand2", ("g3", "t2n", "g2", "vdd3", "vss")),
+        X("G1A", "qst_inv_logic", ("t1", "t1n", "vdd3", "vss")),
+        X("G0", "qst_inv_logic", ("t1n", "g0", "vdd3", "vss")),
+        X("G1", "qst_nor2", ("t2n", "g0", "g1", "vdd3", "vss")),
         # output switches, each with >= 2 V of gate drive
         mos("SW3", "vout", "g3", "vdd3", "vdd3", P, z.switch_p),
         mos("SW2", "vout", "g2", "vdd2", "vdd3", P, z.switch_p),
@@ -133,8 +168,9 @@ def cells(z: QstSizes, fault: str | None = None) -> list[Subckt]:
     return [schmitt(z)] + extra + [
             inverter("qst_inv_span1", *z.span_inv1), inverter("qst_inv_span2", *z.span_inv2),
             inverter("qst_inv_logic", z.logic_p, z.logic_n),
-            shift_n("qst_shift_n", *z.shift_n), shift_p("qst_shift_p1", *z.shift_p1),
-            shift_p("qst_shift_p2", *z.shift_p2), nand2(z), nor2(z), core(z, fault)]
+            shift_n("qst_shift_n", *z.shift_n), shift_n("qst_shift_n2", *z.shift_n2),
+            shift_p("qst_shift_p1", *z.shift_p1), shift_p("qst_shift_p2", *z.shift_p2),
+            nand2(z), nor2(z), core(z, fault)]
 
 
 def library(z: QstSizes) -> dict:

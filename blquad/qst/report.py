@@ -8,16 +8,12 @@ from .. import pdk, spec
 from . import sizing
 
 U = 1e-6
-SLEW = 3.0 / (0.5 / 6.7e6)          # the reference's 0-3 V triangle at 6.7 MHz
 
 
 def _predict(args):
     z, models = args
-    c_node = sizing.node_capacitance(z, z.span_inv1[0][0] * z.span_inv1[0][1] + z.span_inv1[1][0] * z.span_inv1[1][1])
     vt_r, vt_f = sizing.thresholds(z, models, n_vin=601)
-    r = sizing.ramp_threshold(z, models, SLEW, c_node, "rise") + SLEW * sizing.chain_delay(z, models, "rise")
-    f = sizing.ramp_threshold(z, models, SLEW, c_node, "fall") - SLEW * sizing.chain_delay(z, models, "fall")
-    return vt_r, vt_f, r, f
+    return (vt_r, vt_f) + sizing.bottom_dynamic_thresholds(z, models)
 
 
 def sizing_report(run: str = "schematic", corners=None, z: sizing.QstSizes | None = None) -> str:
@@ -34,12 +30,15 @@ def sizing_report(run: str = "schematic", corners=None, z: sizing.QstSizes | Non
         lines.append(f"| {c.name} | {m['n'].vt0:.3f} / {m['p'].vt0:.3f} | {m['n'].n:.2f} / {m['p'].n:.2f} "
                      f"| {vr:.3f} / {sim_of('threshold_rise_3', c):.3f} | {vf:.3f} / {sim_of('threshold_fall_3', c):.3f} "
                      f"| {dr:.3f} / {sim_of('dyn_threshold_rise_3', c):.3f} | {df:.3f} / {sim_of('dyn_threshold_fall_3', c):.3f} |")
-    (wp, lp), (wpf, lpf), (wn, ln), (wnf, lnf) = z.p_stack, z.p_feedback, z.n_stack, z.n_feedback
-    head = (f"Comparator sizes (W/L um): P stack {wp/U:g}/{lp/U:g}, P feedback {wpf/U:g}/{lpf/U:g}, "
-            f"N stack {wn/U:g}/{ln/U:g}, N feedback {wnf/U:g}/{lnf/U:g}; feedback widths solved for "
-            f"VT+ = {sizing.TARGET_RISE:.3f} V and VT- = {sizing.TARGET_FALL:.3f} V above each span's low rail "
-            f"(mean of the reference's three loops).  Hand: EKV fitted per corner to ngspice Id(Vgs); "
-            f"dynamic: output node integrated while vin ramps at {SLEW/1e6:.0f} V/us, plus the buffer chain.")
+    wl = lambda d: f"{d[0]/U:g}/{d[1]/U:g}"
+    head = (f"Comparator sizes (W/L um): P1 {wl(z.p_rail)}, P2 {wl(z.p_out)}, P3 (feedback) {wl(z.p_feedback)}, "
+            f"N1 {wl(z.n_out)}, N2 {wl(z.n_rail)}, N3 (feedback) {wl(z.n_feedback)}; feedback widths solved for "
+            f"VT+ = {sizing.DESIGN_RISE:.3f} V and VT- = {sizing.DESIGN_FALL:.3f} V above each span's low rail "
+            f"(the reference's mean loop, {sizing.TARGET_RISE:.3f} / {sizing.TARGET_FALL:.3f} V, with VT- "
+            f"{1e3 * (sizing.DESIGN_FALL - sizing.TARGET_FALL):.0f} mV inside it, see sizing.py).  "
+            f"Hand: EKV fitted per corner to ngspice Id(Vgs); dynamic: output node integrated while vin "
+            f"ramps at {sizing.SLEW/1e6:.0f} V/us (turning at 0 V on the falling side) until it is "
+            f"{100 * sizing.CHAIN_START:.0f} % across its span, plus the chain to the output switch.")
     return head + "\n\n" + "\n".join(lines) + "\n"
 
 

@@ -11,7 +11,8 @@ Cload vout 0 100f
 .options method=gear
 .control
 let tstop = (n_periods + 0.25) / f_tri
-let tmax = 0.005 / f_tri
+* step limit 0.2 ns: the dynamic thresholds are within 1 mV of a 0.1 ns run (0.75 ns moved them ~10 mV)
+let tmax = 0.2e-9
 tran 10p $&tstop 0 $&tmax
 write triangle.raw v(vin) v(vout) i(Vdd3) i(Vdd2) i(Vdd1)
 quit
