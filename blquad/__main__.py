@@ -1,9 +1,10 @@
 """blquad flow steps, called by the Makefile:
 
   python -m blquad netlists [--check]      size by hand analysis, write the netlists (or check them)
-  python -m blquad sim [--form short|full] [--run NAME] [--corners tt,ss_m40C,...]
+  python -m blquad sim [--form short|full] [--run NAME] [--corners tt,ss_m40C,...] [--blocks qst,ldo,blquad]
   python -m blquad check [--run NAME]      print the spec table; exit 1 on any failing row
-  python -m blquad fault NAME              plant a fault, simulate, exit 0 only if the spec catches it
+  python -m blquad fault NAME              plant a fault (feedback_2, pass_div10), simulate, exit 0
+                                           only if the spec catches it
   python -m blquad sizing-report           hand analysis against simulation, per corner
   python -m blquad datasheet [--run NAME]
 """
@@ -18,6 +19,8 @@ from pathlib import Path
 
 from . import pdk, spec
 
+ROOT = Path(__file__).resolve().parent
+
 
 def _corners(args) -> list[pdk.Corner]:
     if args.corners:
@@ -25,16 +28,34 @@ def _corners(args) -> list[pdk.Corner]:
     return pdk.CI_CORNERS if args.form == "short" else pdk.FULL_CORNERS
 
 
-def cmd_netlists(args) -> int:
-    from .qst import netlist, sizing
+def _write_views(folder: Path | None = None) -> list[Path]:
+    """Every committed netlist view (qst, the LDO cells, the block), each by its generator;
+    `folder` None writes them where they are committed (one folder per block)."""
+    from .ldo import netlist as ldo_netlist
+    from .qst import netlist as qst_netlist, sizing
+    from .top import netlist as top_netlist
     z, _ = sizing.design()
+    def at(home: Path) -> Path:
+        d = home if folder is None else folder / home.name
+        d.mkdir(parents=True, exist_ok=True)
+        return d
+    out = list(qst_netlist.write(z, at(qst_netlist.HERE)))
+    out += ldo_netlist.write(at(ldo_netlist.HERE))
+    out += top_netlist.write(top_netlist.BlockSizes(qst=z), at(top_netlist.HERE))
+    return out
+
+
+def cmd_netlists(args) -> int:
     if not args.check:
-        for p in netlist.write(z):
+        for p in _write_views():
             print(f"wrote {p}")
         return 0
     with tempfile.TemporaryDirectory() as tmp:
-        fresh = netlist.write(z, Path(tmp))
-        stale = [f.name for f in fresh if not filecmp.cmp(f, netlist.HERE / f.name, shallow=False)]
+        stale = []
+        for fresh in _write_views(Path(tmp)):
+            committed = ROOT / fresh.relative_to(tmp)
+            if not filecmp.cmp(fresh, committed, shallow=False):
+                stale.append(str(committed.relative_to(ROOT)))
     if stale:
         print(f"committed netlists differ from a fresh regeneration: {', '.join(stale)} (run `make netlists`)")
         return 1
@@ -42,10 +63,29 @@ def cmd_netlists(args) -> int:
     return 0
 
 
+BLOCKS = ("qst", "ldo", "blquad")
+
+
 def cmd_sim(args) -> int:
-    from .qst import benches
-    shutil.rmtree(spec.BUILD / "results" / args.run, ignore_errors=True)
-    benches.run(_corners(args), args.run, short=args.form == "short")
+    """Every block's benches at the chosen corners, one block after the other (each runs its
+    own corners and Monte Carlo in parallel)."""
+    from .ldo import benches as ldo_benches
+    from .qst import benches as qst_benches
+    from .top import benches as top_benches
+    blocks = args.blocks.split(",") if args.blocks else BLOCKS
+    unknown = set(blocks) - set(BLOCKS)
+    if unknown:
+        raise pdk.PdkError(f"unknown block(s) {', '.join(sorted(unknown))}: choose from {', '.join(BLOCKS)}")
+    short = args.form == "short"
+    corners = _corners(args)
+    if not args.blocks:
+        shutil.rmtree(spec.BUILD / "results" / args.run, ignore_errors=True)
+    if "qst" in blocks:
+        qst_benches.run(corners, args.run, short=short)
+    if "ldo" in blocks:
+        ldo_benches.run(corners, run=args.run, short=short)
+    if "blquad" in blocks:
+        top_benches.run(corners, run=args.run, short=short)
     return 0
 
 
@@ -60,8 +100,19 @@ def cmd_check(args) -> int:
 def cmd_fault(args) -> int:
     """The planted fault must make the spec check fail on a row it measures."""
     from .qst import benches, netlist, sizing
+    from .top import benches as top_benches
+    if args.name == top_benches.FAULT.tag.removeprefix("fault_"):
+        caught, verdicts = top_benches.fault(_corners(args))
+        print(f"planted fault {args.name}: {top_benches.fault_text()}")
+        print(spec.report(verdicts))
+        if caught:
+            print(f"\ncaught by: {', '.join(v.row.id for v in verdicts if v.ok is False)}")
+            return 0
+        print("\nNOT CAUGHT: every measured row passes with the fault planted")
+        return 1
     if args.name not in netlist.FAULTS:
-        print(f"unknown fault {args.name!r}; known: {', '.join(netlist.FAULTS)}")
+        known = list(netlist.FAULTS) + [top_benches.FAULT.tag.removeprefix("fault_")]
+        print(f"unknown fault {args.name!r}; known: {', '.join(known)}")
         return 2
     run = f"fault_{args.name}"
     folder = spec.BUILD / "faults" / args.name
@@ -103,6 +154,8 @@ def main(argv=None) -> int:
         p.add_argument("--run", default="schematic")
         p.add_argument("--form", choices=("short", "full"), default="short")
         p.add_argument("--corners", default="")
+        if name == "sim":
+            p.add_argument("--blocks", default="", help=f"comma-separated subset of {', '.join(BLOCKS)} (default: all)")
         p.set_defaults(fn=fn)
     p = sub.add_parser("fault"); p.add_argument("name"); p.add_argument("--corners", default="tt")
     p.add_argument("--form", default="short"); p.add_argument("--quick", action="store_true")

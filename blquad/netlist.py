@@ -54,9 +54,15 @@ def um(x: float) -> str:
     return f"{round(x * 1e6 / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def fingers(w: float, w_finger_max: float = 5e-6) -> int:
-    """Fingers needed so no finger is wider than w_finger_max (layout keeps devices compact)."""
-    return max(1, math.ceil(w / w_finger_max - 1e-9))
+def fingers(w: float, w_finger_max: float = 5e-6, grid: float = 5e-9) -> int:
+    """Fewest fingers so no finger is wider than w_finger_max (layout keeps devices compact)
+    and each finger's width lies on the manufacturing grid, which a layout can draw (14 um
+    takes 4 fingers of 3.5 um, not 3 of 4.667 um)."""
+    n = max(1, math.ceil(w / w_finger_max - 1e-9))
+    steps = round(w / grid)
+    while steps % n:
+        n += 1
+    return n
 
 
 # Kit passives: poly resistors (3-terminal subcircuits in resistors_mod.lib) and the MIM

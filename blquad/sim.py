@@ -45,6 +45,7 @@ class Job:
     params: dict = field(default_factory=dict)    # .param/.csparam values for the deck
     connect: dict = field(default_factory=dict)   # port -> bench node where they differ
     files: dict = field(default_factory=dict)     # extra include files (name -> text), e.g. a stimulus
+    options: str = ""               # extra .options for corner.inc, e.g. "klu" for an extracted netlist
 
     @property
     def folder(self) -> Path:
@@ -56,9 +57,13 @@ def _write_inputs(job: Job) -> Path:
     d = job.folder
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk.spiceinit(), d / ".spiceinit")
+    # One thread per ngspice: jobs run in parallel on every core, and a second OpenMP thread
+    # per run cost 1.7x the CPU time for 1.2x less wall time (block staircase, measured).
+    with open(d / ".spiceinit", "a") as f:
+        f.write("\nset num_threads=1\n")
     params = {f"{k}_rail": job.corner.rail(k) for k in pdk.RAILS}
     params.update(job.params)
-    lines = [job.corner.spice()]
+    lines = [job.corner.spice()] + ([f".options {job.options}"] if job.options else [])
     lines += [f".param {k}={v}" for k, v in params.items()]
     lines += [f".csparam {k}={{{k}}}" for k in params]
     (d / "corner.inc").write_text("\n".join(lines) + "\n")
