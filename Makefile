@@ -1,11 +1,17 @@
-# blquad flow.  `make` runs the whole flow at the CI corners (tt/27 C is the datasheet's typical)
-# and writes datasheet/datasheet.md; `make test` is what CI runs.  `make release` = full form.
-PY    := .venv/bin/python
-RUN   ?= schematic
-FORM  ?= short
+# blquad flow.  `make` runs the whole flow at the CI corners (tt/27 C is the datasheet's
+# typical): netlists, schematic benches, layouts with the kit's DRC and LVS, extraction and
+# the same benches on the extracted netlists, the LEF and Verilog-A views, the datasheet.
+# `make test` is what CI runs; `make release` is the full form (every corner, 200 MC samples).
+PY     := .venv/bin/python
+RUN    ?= schematic
+FORM   ?= short
+LAYOUT := build/layout
+PEX    := build/pex
 REFERENCE := ../shared/references/000_155ecbdf94bbf94a.txt
+EXTRACTED = $(if $(filter schematic,$(RUN)),extracted,$(RUN)_extracted)
 
-.PHONY: all venv netlists sim check datasheet test unit faults release clean
+.PHONY: all venv netlists sim check datasheet layout postlayout check-extracted views test unit \
+        faults release clean
 
 all: datasheet
 
@@ -23,27 +29,52 @@ tests/fixtures/reference_deck.txt:
 netlists: venv
 	$(PY) -m blquad netlists
 
+# Schematic benches of every block (qst, the LDOs, the whole block) at the form's corners.
 sim: venv tests/fixtures/reference_deck.txt
 	$(PY) -m blquad sim --form $(FORM) --run $(RUN)
-
-# The datasheet is written even when a row fails; the check after it sets the exit status.
-datasheet: sim
-	$(PY) -m blquad datasheet --run $(RUN)
-	$(PY) -m blquad check --run $(RUN)
 
 check: venv
 	$(PY) -m blquad check --run $(RUN)
 
+# Every cell's GDS with the kit's full DRC (density off) and LVS, reports and PNGs.
+layout: venv
+	$(PY) -m blquad.qst.layout $(LAYOUT)/qst
+	$(PY) -m blquad.ldo.layout $(LAYOUT)/ldo
+	$(PY) -m blquad.top.layout $(LAYOUT)/top
+
+# Extraction of every cell from the block's layout (its LVS first) and the same benches on
+# the extracted netlists; exits non-zero on a failing row.
+postlayout: venv tests/fixtures/reference_deck.txt
+	$(PY) -m blquad.layout.pex postlayout --form $(FORM) --run $(EXTRACTED)
+
+check-extracted: venv
+	$(PY) -m blquad check --run $(EXTRACTED)
+
+# Views a user integrates: the LEF (from the layout postlayout extracted, checked against it and the
+# netlist) and the Verilog-A model (characterised on the extracted block, validated against it).
+views: postlayout
+	$(PY) -m blquad.layout.lef $(PEX)/layout/blquad.gds blquad blquad/top/blquad.lef blquad/top/blquad.spice \
+	    --input vin,en --output vout
+	$(PY) -m blquad.top.vamodel check
+
+# The datasheet is written even when a row fails; the checks after it set the exit status.
+datasheet: sim layout postlayout views
+	$(PY) -m blquad datasheet --run $(RUN)
+	$(PY) -m blquad check --run $(RUN)
+	$(PY) -m blquad check --run $(EXTRACTED)
+
 unit: venv
 	$(PY) -m pytest -q
 
-# Each planted fault must make the spec check fail (the command exits 0 only then).
+# Each planted circuit fault must make the spec check fail (the command exits 0 only then);
+# the planted layout faults are caught in the unit tests (tests/test_*_layout.py).
 faults: venv
 	$(PY) -m blquad fault feedback_2
+	$(PY) -m blquad fault pass_div10
 
 test: unit
 	$(PY) -m blquad netlists --check
-	$(MAKE) sim check faults
+	$(MAKE) sim faults postlayout views check
 
 release:
 	$(MAKE) datasheet FORM=full RUN=release
