@@ -294,6 +294,13 @@ def figures_table(run: str) -> str:
     return "\n".join(lines)
 
 
+def design_sections(titles: tuple) -> list[str]:
+    """The sections of DESIGN.md whose headings start with one of `titles` (the decisions a
+    datasheet reader needs; the rest are the designer's notes), one heading level down."""
+    parts = Path(__file__).with_name("DESIGN.md").read_text().split("\n## ")[1:]
+    return ["### " + p.rstrip() + "\n" for p in parts if p.startswith(titles)]
+
+
 def datasheet_section(run: str, fig) -> str:
     """The LDO section of the datasheet: architecture, extra figures, plots, hand analysis."""
     from . import sizing
@@ -301,8 +308,8 @@ def datasheet_section(run: str, fig) -> str:
     pics = plot_links(run, [("ldo_load_steps", "Load steps +-100 uA and +-1 mA (1 ns edges), source and sink"),
                             ("ldo_bode", "Loop gain (broken loop at fb) and phase margin, load -1..+1 mA"),
                             ("ldo_startup", "Start-up from en")], pdk.Corner().name)
-    design = (Path(__file__).with_name("DESIGN.md").read_text().split("\n", 1)[1]
-              .replace("\n## ", "\n### "))
+    design = "\n".join(design_sections(("LDO architecture", "Reference", "Enable")) +
+                       ["Design notes (area rework, planted fault, layout plan): blquad/ldo/DESIGN.md.", ""])
     return "\n".join([
         "## LDOs (`ldo_2v0`, `ldo_1v0`), reference and enable", "",
         "Two capless LDOs from one generator (blquad/ldo/netlist.py), 2.0 V and 1.0 V from vdd33 = 3.3 V; "

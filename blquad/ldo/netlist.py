@@ -104,9 +104,14 @@ def ldo(name: str, z: LdoSizes) -> Subckt:
         mos("MB1", "pb", "nb", "vss", "vss", N, z.bias_n),
         mos("MBP", "pb", "pb", "vdd33", "vdd33", P, z.bias_p),
         # start-up kicks: the enable edges dump charge into the mirror gates, which the
-        # resistor alone would charge in ~C*Vgs/I ~ 100 ns (the diodes absorb any excess)
+        # resistor alone would charge in ~C*Vgs/I ~ 100 ns (the diodes absorb any excess).
+        # CKP is driven by enk, a local inverter of en, not by enb: enb falls before en rises,
+        # while SPB (gate en) still ties pb to vdd33, so that kick was lost and the tail stayed
+        # starved until pb crept down (~40 ns schematic / ~75 ns extracted of dead time)
         Cap("CKN", "en", "nb", *z.kick_n),
-        Cap("CKP", "pb", "enb", *z.kick_p),
+        mos("MKP", "enk", "en", "vdd33", "vdd33", P, z.kick_inv_p),
+        mos("MKN", "enk", "en", "vss", "vss", N, z.kick_inv_n),
+        Cap("CKP", "pb", "enk", *z.kick_p),
         Cap("CKC", "en", "ncas", *z.kick_c),
     ) + error_amp(z) + slew_boost(z) + (
         # floating class-AB pair between the pass gates, and its two replica bias stacks

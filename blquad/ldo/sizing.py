@@ -21,8 +21,11 @@ class LdoSizes:
     pass_p: tuple = (600 * U, 0.4 * U)       # 60 fingers: the row beside it has room; a lower Vsg swing
                                              # for +1 mA outweighs the larger gate (-4 mV at ff/125 C)
     pass_n: tuple = (160 * U, 0.45 * U)
-    header: tuple = (200 * U, 0.4 * U)       # power switch above pass_p (leakage stack); its R
-                                             # adds I*R to the gate swing a source step needs
+    header: tuple = (300 * U, 0.4 * U)       # power switch above pass_p (leakage stack); its R
+                                             # adds I*R to the gate swing a source step needs.
+                                             # 200 -> 300 um with sre_gp 10 -> 20 um: see sre_gp.
+                                             # Not 400: its GIDL took the block's off current to
+                                             # 1.035 nA at ff 27 C (limit 1 nA; 0.83 nA at 200 um)
     wide_finger: float = 10 * U              # finger width of the power row: half the row length
                                              # of 5 um fingers, for the area (replicas keep 5 um:
                                              # measured <1 % on the quiescent current)
@@ -44,7 +47,16 @@ class LdoSizes:
     sre_gn: tuple = (6 * U, 0.45 * U)        # MX1, gn down: holds the NMOS pass off while the rising
                                              # rail kicks gn up through CCN at start-up
     sre_out: tuple = (3 * U, 0.45 * U)       # MX2: sink side, into the PMOS mirror
-    sre_gp: tuple = (10 * U, 0.45 * U)       # MX3, gp down: the source step
+    sre_gp: tuple = (20 * U, 0.45 * U)       # MX3, gp down: the source step.  The extracted cell
+                                             # (~105 fF of wiring on gp, more on the fold nodes)
+                                             # slowed the loop: ldo_1v0 +1 mA step 253 mV at
+                                             # ff/125 C against 230 mV schematic.  Measured on the
+                                             # extracted netlist at ff/125 C: boost x2 alone
+                                             # -4 mV, header x2 alone -2 mV, both -11 mV (+6 uA
+                                             # quiescent, +3 mV DC offset), boost x2 with header
+                                             # x1.5 -9 mV, boost x3 -7 mV (+5 mV more offset);
+                                             # pass 600 -> 800 um with both x2 -18 mV but +22 uA
+                                             # and +490 um2 per LDO; +2.6 pF of decap only -9 mV
     sre_pmirror: tuple = (4 * U, 1 * U)
     sre_sense: tuple = (1 * U, 0.45 * U)     # power-good sense: 2 x the boost diode
     # bias: rppd from vdd33 into an NMOS diode of bias_ratio units, mirrored
@@ -53,7 +65,11 @@ class LdoSizes:
     bias_n: tuple = (2 * U, 4 * U)           # the unit NMOS (one unit current) of the NMOS mirrors
     bias_p: tuple = (2 * U, 2 * U)           # PMOS diode (unit of the PMOS mirrors): short, so pb is fast
     kick_n: tuple = (9 * U, 16 * U)          # cmim from en to nb (start-up); narrow for the MIM shelf
-    kick_p: tuple = (8 * U, 8 * U)           # cmim from pb to enb
+    kick_p: tuple = (8 * U, 8 * U)           # cmim from pb to enk (was to enb: see kick_inv_n)
+    kick_inv_n: tuple = (2 * U, 0.45 * U)    # local inverter en -> enk driving kick_p.  From enb the
+    kick_inv_p: tuple = (2 * U, 0.4 * U)     # kick came while en was still low, SPB still on, and
+                                             # drained to vdd33: pb then crept down on the unit
+                                             # current (~40 ns schematic, ~75 ns extracted dead time)
     kick_c: tuple = (6 * U, 6 * U)           # cmim from en to ncas
     rep_sink: tuple = (1 * U, 4 * U)         # NMOS sink / PMOS source of the replica stacks
     rep_src: tuple = (1 * U, 2 * U)
@@ -61,7 +77,8 @@ class LdoSizes:
     cc: tuple = (40 * U, 25.6 * U)           # cmim w, l (each): 1.54 pF, two stacked fill the cell height
     rz: tuple = (2 * U, 4 * U)             # rppd w, l (each)
     # rail decoupling: NMOS gate capacitors and MIM on top
-    decap_mos: tuple = (140 * U, 9.3 * U)    # total W, L: 4 strips x 7 stripes, what the floorplan holds
+    decap_mos: tuple = (140 * U, 10 * U)     # total W, L: 4 strips x 7 stripes, what the floorplan
+                                             # holds (L 10 um, the model's maximum, fits the same cell)
     decap_mim: tuple = (45 * U, 53 * U)      # cmim w, l: the rest of the MIM shelf
     decap_mim_count: int = 1
     # enable switches
@@ -94,7 +111,9 @@ class EnableSizes:
     inv2_n: tuple = (2 * U, 0.45 * U)
     header: tuple = (40 * U, 0.4 * U)        # vdd3 -> vdd3q, the trigger's 3 V supply
     pg_inv_n: tuple = (0.5 * U, 2 * U)       # weak: power-good switches near vdd33 - |Vtp|
-    pg_cap: tuple = (6 * U, 6 * U)           # NMOS gate cap on pgn: ~30 ns before power-good
+    pg_cap: tuple = (5 * U, 6 * U)           # NMOS gate cap on pgn: ~30 ns before power-good.  6 -> 5 um:
+                                             # the extracted pgn wire adds ~98 fF (Magic), which
+                                             # stretched the delay to ~75 ns
     latch: tuple = (2 * U, 0.4 * U)
     switch_n: tuple = (1 * U, 0.45 * U)
     out_clamp: tuple = (2 * U, 0.45 * U)

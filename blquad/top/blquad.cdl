@@ -6,7 +6,9 @@ MMB0 nb nb vss vss sg13_hv_nmos W=6u L=4u ng=1 m=1
 MMB1 pb nb vss vss sg13_hv_nmos W=2u L=4u ng=1 m=1
 MMBP pb pb vdd33 vdd33 sg13_hv_pmos W=2u L=2u ng=1 m=1
 CCKN en nb cap_cmim w=9u l=16u m=1
-CCKP pb enb cap_cmim w=8u l=8u m=1
+MMKP enk en vdd33 vdd33 sg13_hv_pmos W=2u L=0.4u ng=1 m=1
+MMKN enk en vss vss sg13_hv_nmos W=2u L=0.45u ng=1 m=1
+CCKP pb enk cap_cmim w=8u l=8u m=1
 CCKC en ncas cap_cmim w=6u l=6u m=1
 MMT tail pb vdd33 vdd33 sg13_hv_pmos W=22u L=2u ng=5 m=1
 MM1 f1 fb tail vdd33 sg13_hv_pmos W=40u L=1u ng=8 m=1
@@ -22,7 +24,7 @@ MMCB ncas ncas xcas vss sg13_hv_nmos W=2u L=2u ng=1 m=1
 RRCB xcas vss vss rppd w=0.5u l=115u b=0 m=1
 MMD1 f1 f1 vss vss sg13_hv_nmos W=0.5u L=0.45u ng=1 m=1
 MMX1 gn f1 vss vss sg13_hv_nmos W=6u L=0.45u ng=2 m=1
-MMX3 gp f1 vss vss sg13_hv_nmos W=10u L=0.45u ng=2 m=1
+MMX3 gp f1 vss vss sg13_hv_nmos W=20u L=0.45u ng=4 m=1
 MMD2 f2 f2 vss vss sg13_hv_nmos W=0.5u L=0.45u ng=1 m=1
 MMX2 xp f2 vss vss sg13_hv_nmos W=3u L=0.45u ng=1 m=1
 MMXD xp xp vdd33 vdd33 sg13_hv_pmos W=4u L=1u ng=1 m=1
@@ -38,7 +40,7 @@ MMRPS vbp nb vss vss sg13_hv_nmos W=1u L=4u ng=1 m=1
 MMRNS vbn pb vdd33 vdd33 sg13_hv_pmos W=1u L=2u ng=1 m=1
 MMRN2 vbn vbn r2 vss sg13_hv_nmos W=4u L=1u ng=1 m=1
 MMRN1 r2 r2 vss vss sg13_hv_nmos W=4u L=0.45u ng=1 m=1
-MSH vp enb vdd33 vdd33 sg13_hv_pmos W=200u L=0.4u ng=20 m=1
+MSH vp enb vdd33 vdd33 sg13_hv_pmos W=300u L=0.4u ng=30 m=1
 MMPP out gp vp vp sg13_hv_pmos W=600u L=0.4u ng=60 m=1
 MMNP out gn vss vss sg13_hv_nmos W=160u L=0.45u ng=16 m=1
 CCCP out zp cap_cmim w=40u l=25.6u m=1
@@ -54,7 +56,7 @@ MSGN gn enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
 MSOUT out enb vss vss sg13_hv_nmos W=2u L=0.45u ng=1 m=1
 MSF1 f1 enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
 MSF2 f2 enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
-MDCM vss out vss vss sg13_hv_nmos W=140u L=9.3u ng=28 m=1
+MDCM vss out vss vss sg13_hv_nmos W=140u L=10u ng=28 m=1
 CDC0 out vss cap_cmim w=45u l=53u m=1
 .ENDS ldo_2v0
 .SUBCKT ldo_1v0 out fb vref en enb pgn vdd33 vss
@@ -64,7 +66,9 @@ MMB0 nb nb vss vss sg13_hv_nmos W=6u L=4u ng=1 m=1
 MMB1 pb nb vss vss sg13_hv_nmos W=2u L=4u ng=1 m=1
 MMBP pb pb vdd33 vdd33 sg13_hv_pmos W=2u L=2u ng=1 m=1
 CCKN en nb cap_cmim w=9u l=16u m=1
-CCKP pb enb cap_cmim w=8u l=8u m=1
+MMKP enk en vdd33 vdd33 sg13_hv_pmos W=2u L=0.4u ng=1 m=1
+MMKN enk en vss vss sg13_hv_nmos W=2u L=0.45u ng=1 m=1
+CCKP pb enk cap_cmim w=8u l=8u m=1
 CCKC en ncas cap_cmim w=6u l=6u m=1
 MMT tail pb vdd33 vdd33 sg13_hv_pmos W=22u L=2u ng=5 m=1
 MM1 f1 fb tail vdd33 sg13_hv_pmos W=40u L=1u ng=8 m=1
@@ -80,7 +84,7 @@ MMCB ncas ncas xcas vss sg13_hv_nmos W=2u L=2u ng=1 m=1
 RRCB xcas vss vss rppd w=0.5u l=115u b=0 m=1
 MMD1 f1 f1 vss vss sg13_hv_nmos W=0.5u L=0.45u ng=1 m=1
 MMX1 gn f1 vss vss sg13_hv_nmos W=6u L=0.45u ng=2 m=1
-MMX3 gp f1 vss vss sg13_hv_nmos W=10u L=0.45u ng=2 m=1
+MMX3 gp f1 vss vss sg13_hv_nmos W=20u L=0.45u ng=4 m=1
 MMD2 f2 f2 vss vss sg13_hv_nmos W=0.5u L=0.45u ng=1 m=1
 MMX2 xp f2 vss vss sg13_hv_nmos W=3u L=0.45u ng=1 m=1
 MMXD xp xp vdd33 vdd33 sg13_hv_pmos W=4u L=1u ng=1 m=1
@@ -96,7 +100,7 @@ MMRPS vbp nb vss vss sg13_hv_nmos W=1u L=4u ng=1 m=1
 MMRNS vbn pb vdd33 vdd33 sg13_hv_pmos W=1u L=2u ng=1 m=1
 MMRN2 vbn vbn r2 vss sg13_hv_nmos W=4u L=1u ng=1 m=1
 MMRN1 r2 r2 vss vss sg13_hv_nmos W=4u L=0.45u ng=1 m=1
-MSH vp enb vdd33 vdd33 sg13_hv_pmos W=200u L=0.4u ng=20 m=1
+MSH vp enb vdd33 vdd33 sg13_hv_pmos W=300u L=0.4u ng=30 m=1
 MMPP out gp vp vp sg13_hv_pmos W=600u L=0.4u ng=60 m=1
 MMNP out gn vss vss sg13_hv_nmos W=160u L=0.45u ng=16 m=1
 CCCP out zp cap_cmim w=40u l=25.6u m=1
@@ -112,7 +116,7 @@ MSGN gn enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
 MSOUT out enb vss vss sg13_hv_nmos W=2u L=0.45u ng=1 m=1
 MSF1 f1 enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
 MSF2 f2 enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
-MDCM vss out vss vss sg13_hv_nmos W=140u L=9.3u ng=28 m=1
+MDCM vss out vss vss sg13_hv_nmos W=140u L=10u ng=28 m=1
 CDC0 out vss cap_cmim w=45u l=53u m=1
 .ENDS ldo_1v0
 .SUBCKT ldo_ref vref2 vref1 enb vdd3 vss
@@ -126,7 +130,7 @@ MP1 enb en vdd33 vdd33 sg13_hv_pmos W=6u L=0.4u ng=2 m=1
 MN1 enb en vss vss sg13_hv_nmos W=3u L=0.45u ng=1 m=1
 MP2 en_i enb vdd33 vdd33 sg13_hv_pmos W=4u L=0.4u ng=1 m=1
 MN2 en_i enb vss vss sg13_hv_nmos W=2u L=0.45u ng=1 m=1
-MCPG vss pgn vss vss sg13_hv_nmos W=6u L=6u ng=2 m=1
+MCPG vss pgn vss vss sg13_hv_nmos W=5u L=6u ng=1 m=1
 MMRS pgn enb vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1
 MP4 hg pgn vdd33 vdd33 sg13_hv_pmos W=2u L=0.4u ng=1 m=1
 MN4 hg pgn vss vss sg13_hv_nmos W=0.5u L=2u ng=1 m=1

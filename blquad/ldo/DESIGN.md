@@ -16,10 +16,13 @@ Hand analysis: `python -c "from blquad.ldo import sizing; print(sizing.report())
 | folded-cascode error amplifier, PMOS pair in weak inversion (40/1 um); tail 22/2 um (11 units, was 7), folds 14/4 um (7 units, was 5), branch ~1.5 units | the two folded branches balance through the PMOS mirror, so there is no systematic offset (a simple OTA driving the gate chain measured -6.5 mV); the cascode gate is a replica diode raised by I*R of two rhigh in ratio so the fold nodes sit ~0.25 V above vss at every corner (a plain diode bias left MC2 in triode at ff/125 C) |
 | pair bulks on vdd33, not on the tail | the tail swings ~2 V at start-up; through the bulk capacitance it kicked the high-impedance reference by up to 0.3 V |
 | Miller caps 2 x 1.54 pF (40 x 25.6 um, out -> each gate, 520 ohm nulling rppd) | the load step is carried first by this coupling: the gate must move dVsg (~0.2 V for +1 mA) and the Miller cap moves it by Cc/(Cc+Cgp) = 0.65 of the rail's drop.  Cc 0.5 -> 1.5 pF took the 1 mA step from ~290 to ~200 mV; a 0.38 pF gate kick cap on gp cost 30 mV and was removed |
-| slew boost: NMOS diode at each fold node (off at 0.25 V) and mirrors into gp (MX3, 20x), gn (MX1, 12x) and, through the PMOS mirror, gp from the other side (MX2, 6x) | the tail carries more than one fold current, so 25 mV of error starts the excess current; k x excess pulls the gates.  Proportional and self-ending (no comparator, no latch).  Start-up went from ~200-300 ns to 60-110 ns.  Small devices (L = 0.45 um) keep the fold nodes fast: with 1 um devices the boost outlasted the error and the +1 mA step overshot by +0.75 V.  At ss/-40 C the old boost (8 uA excess) came too late to matter: removing it moved the step by 4 mV; the larger tail (17 uA excess) and MX3 on gp are what make it count now.  MX1 costs the step a little (3 -> 6 um: +2..4 mV) but holds gn down at start-up: without it the rising rail kicked gn up through CCN, both pass devices stayed on (~7 mA, block start-up failed) |
-| rail decoupling: NMOS gate capacitor 140 x 9.3 um (~5.7 pF; was 400 x 10 um, ~17 pF) with a 3.6 pF MIM (45 x 53 um) and the Miller caps above it | hv gate oxide is 7.4 nm: 4.1-4.4 fF/um2 at 1-2 V (simulated, flat from 0.8 to 2.4 V, so the 1 V rail's cap is as large), ~3x the MIM density, and the MIM stacks on top.  Droop at a trigger edge is charge over capacitance before the loop acts.  The gate capacitor is what the area target removed (see below); it is as large as the floorplan leaves |
+| slew boost: NMOS diode at each fold node (off at 0.25 V) and mirrors into gp (MX3, 40x since the post-layout rework below; 20x before), gn (MX1, 12x) and, through the PMOS mirror, gp from the other side (MX2, 6x) | the tail carries more than one fold current, so 25 mV of error starts the excess current; k x excess pulls the gates.  Proportional and self-ending (no comparator, no latch).  Start-up went from ~200-300 ns to 60-110 ns.  Small devices (L = 0.45 um) keep the fold nodes fast: with 1 um devices the boost outlasted the error and the +1 mA step overshot by +0.75 V.  At ss/-40 C the old boost (8 uA excess) came too late to matter: removing it moved the step by 4 mV; the larger tail (17 uA excess) and MX3 on gp are what make it count now.  MX1 costs the step a little (3 -> 6 um: +2..4 mV) but holds gn down at start-up: without it the rising rail kicked gn up through CCN, both pass devices stayed on (~7 mA, block start-up failed) |
+| rail decoupling: NMOS gate capacitor 140 x 10 um (~6.1 pF; 9.3 um before the post-layout rework; was 400 x 10 um, ~17 pF) with a 3.6 pF MIM (45 x 53 um) and the Miller caps above it | hv gate oxide is 7.4 nm: 4.1-4.4 fF/um2 at 1-2 V (simulated, flat from 0.8 to 2.4 V, so the 1 V rail's cap is as large), ~3x the MIM density, and the MIM stacks on top.  Droop at a trigger edge is charge over capacitance before the loop acts.  The gate capacitor is what the area target removed (see below); it is as large as the floorplan leaves |
 | bias: rppd (0.5 x 390 um, ~200 kOhm) into an NMOS diode of 3 units (~11.7 uA), one per LDO; the mirrors copy one unit (~3.9 uA); MIM "kick" caps from en/enb to the mirror gates | rppd, not rhigh: rhigh's -2300 ppm/K made every current of the LDO move ~60 % from -40 to 125 C (sizing.bias_spread), so the cold corner was starved (the worst step, ss/-40 C) while the hot one set the quiescent row (ff/125 C).  With rppd (+170 ppm/K) the spread is ~7 %: measured on the old sizes (gate capacitor 200 x 10 um), the ss/-40 C step went 270 -> 244 mV, the ff/125 C one 239 -> 259 mV (less current there now) and the ff/125 C quiescent 200 -> 161 uA per LDO: the corners now bind together, and the freed quiescent budget went into the tail and the replica ratio.  rppd needs 5x the length for the same resistance, so the diode carries 3 units and the resistor is 3x shorter (+8 uA).  The cascode-bias resistor RCB is rppd too (the fold-node level I*R stays a resistor ratio).  The mirror gates (~0.5-0.8 pF) charged by 4 uA took ~100 ns; the enable edge dumps the charge, the diodes absorb the excess |
-| header SH (200/0.4 um PMOS, was 100) above the PMOS pass device; SGP releases gp ~5 ns after en (rppd + MIM on its gate) | disabled, header and pass device share the 3.3 V: GIDL at 27 C (1.25 nA -> 0.2 nA per LDO, ff) and sub-threshold at 125 C (61 -> 17 nA, ff) drop 4-6x.  Its on-resistance (~17 ohm, hand; vp fell 90 mV at +1 mA at ss/-40 C with 100 um) adds I*R to the gate swing a source step needs: 200 um measured 11 mV off the step (block off current now 0.74 nA at 27 C ff, 42 nA at 125 C).  When SH closes, vp jumps and kicks gp above vdd33 through Cgs; SGP holds gp until that has passed |
+| start-up dead time: CKP driven by a local inverter of en (MKP/MKN -> enk), not by enb | measured (tt, vin = 1 V): after en the rails sat at 0 V for ~40 ns (schematic) / ~75 ns (Magic R+C) because the tail (pb) was starved.  The old CKP hung on enb, which falls *before* en_i rises, while SPB (gate en_i) still tied pb to vdd33: the kick drained into vdd33 (pb 3.3 -> 2.90 V extracted, final 2.15 V) and pb then crept down on one unit current (~80 ns extracted).  Driven from enk, which falls only once en_i is high and SPB is off, pb lands at 2.23 V within 4 ns (extracted netlist edited by hand, tt).  Tried and not kept: a larger CKP on enb (9 x 12..20 um: over-kicks at ss/-40 C, pb far below its level, ldo_1v0 rang +-0.1 V for 100 ns); MB1/MBP at 2-3 units (with 2 um fingers: +8 uA per LDO, and start-ups with ngspice stopping on enb at power-good) |
+| power-good cap CPG 6 x 6 -> 5 x 6 um | the pgn wire between both LDOs and ldo_en carries ~98 fF in the Magic extraction (the 6 x 6 um gate is ~160 fF), which stretched the power-good wait to ~75 ns after the rails settled; 5 um gives back ~10 ns extracted.  4 um gave ~10 ns more but one ff/125 C start-up stopped in ngspice on enb at the power-good edge (4.2 um did not): not kept |
+| header SH (300/0.4 um PMOS since the post-layout rework below; 200 before, 100 at first) above the PMOS pass device; SGP releases gp ~5 ns after en (rppd + MIM on its gate) | disabled, header and pass device share the 3.3 V: GIDL at 27 C (1.25 nA -> 0.2 nA per LDO, ff) and sub-threshold at 125 C (61 -> 17 nA, ff) drop 4-6x.  Its on-resistance (~17 ohm, hand; vp fell 90 mV at +1 mA at ss/-40 C with 100 um) adds I*R to the gate swing a source step needs: 200 um measured 11 mV off the step (block off current now 0.74 nA at 27 C ff, 42 nA at 125 C).  When SH closes, vp jumps and kicks gp above vdd33 through Cgs; SGP holds gp until that has passed |
+| post-layout rework: MX3 10 -> 20 um, header SH 200 -> 300 um, gate capacitor L 9.3 -> 10 um | after Magic R+C extraction the +1 mA source step of ldo_1v0 grew from 230 mV (schematic) to 253 mV at ff/125 C (limit 250): ~105 fF of wiring on gp and more on the fold nodes slow the loop (C only: the same with and without the resistor network on out).  Measured on the extracted netlist at ff/125 C, one lever at a time: boost x2 -4 mV, header x2 -2 mV, both -11 mV (+6 uA quiescent per LDO, +3 mV DC offset); pass device 600 -> 800 um with both -18 mV but +22 uA per LDO (the block's quiescent row would sit at ~490 of 500 uA) and +490 um2; +2.6 pF of rail decoupling only -9 mV.  Boost x2 with the header at 400 um measured 241 mV after re-extraction (CI corners) but its GIDL took the block's off current to 1.035 nA at ff 27 C (limit 1 nA); kept at 300 um (boost x2 with header x1.5: -9 mV on the extracted netlist) |
 
 Sink and source are symmetric: the NMOS pass device and the MD2/MX2/MXP boost handle an output
 above vref exactly as the PMOS side handles one below.
