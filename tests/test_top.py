@@ -72,3 +72,11 @@ def test_block_ports_and_instances():
 def test_planted_fault_fails_the_block_spec():
     caught, verdicts = T.fault([pdk.Corner()], run_name="test_fault_pass_div10")
     assert caught, "\n".join(f"{v.row.id}: {v.ok}" for v in verdicts)
+
+
+def test_off_current_refuses_a_point_with_current_into_gates():
+    point = lambda ien: {"i(vdd33)": np.array([-2e-10]), "i(vdd3)": np.array([-1e-11]),
+                         "i(vin)": np.array([0.0]), "i(ven)": np.array([ien])}
+    assert T.off_current(point(0.0), "ok") == pytest.approx(2.1e-10)
+    with pytest.raises(MeasureError, match="did not converge"):
+        T.off_current(point(6e-7), "failed op")

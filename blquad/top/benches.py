@@ -20,6 +20,11 @@ from . import netlist
 
 BENCHES = Path(__file__).resolve().parent / "benches"
 T_EN = 100e-9              # en rises here in startup.cir
+# startup.cir runs this long after en; its last 50 ns give the quiescent current.  After the
+# rails settle the supply current still decays from mA (the class-AB stages' bias settling):
+# extracted, ff/125 C, it was 480 uA at 400 ns against ~460 uA settled (the schematic 458 uA),
+# which read as 506 uA of "quiescent" current.  600 ns leaves it settled at every CI corner.
+T_WINDOW = 600e-9
 T_SETTLE = 500e-9          # stimulus starts here in staircase/triangle (start-up and the
                            # trigger's delayed strong supply switch are over by then)
 T_STEP = 250e-9            # staircase: the reference's 0.25 us per level
@@ -27,10 +32,13 @@ F_TRI = 6.7e6              # triangle: the reference's 6.7 MHz
 RAIL_TOL = 0.02            # start-up: rails within 2 % ...
 OUT_TOL = 0.020            # ... and the output within 20 mV of its ideal level
 OFF_TEMPS = (27, 125)
-# Block Monte Carlo samples (one start-up + staircase each, ~30 s of simulation per sample):
-# short form (CI) / full form (release).  The trigger's and the LDOs' own Monte Carlo runs
-# hold 30 / 200 samples; the block adds their interaction (start-up, droop, levels).
-MC_SAMPLES = {True: 10, False: 200}
+# Block Monte Carlo samples (one start-up + staircase each): short form (CI) / full form
+# (release).  The trigger's and the LDOs' own Monte Carlo runs hold 30 / 200 samples; the
+# block adds their interaction (start-up, droop, levels).  5 in CI: a sample costs ~40 CPU-s
+# schematic and ~100 CPU-s extracted (measured), and CI runs both on 2 cores within 60 min;
+# the block's spread is small (measured with 10 samples, schematic: start-up sigma 9 ns,
+# rail droop sigma 0.4 mV, quiescent current sigma 16 uA).
+MC_SAMPLES = {True: 5, False: 200}
 # Figures the block shares with the trigger's rows (thresholds, levels) are stored under this
 # corner suffix, so the table's min/max cover both the ideal rails and the LDO rails.
 ON_RAILS = "@blquad"
@@ -132,7 +140,7 @@ def write_netlist(v: Variant) -> Path:
 
 def _params(c: pdk.Corner) -> dict:
     s = ideal(c)["step"]
-    return {"t_en": T_EN, "t_window": 400e-9, "vin_a": 1.0 * s, "vin_b": 2.0 * s,
+    return {"t_en": T_EN, "t_window": T_WINDOW, "vin_a": 1.0 * s, "vin_b": 2.0 * s,
             "t_step": T_STEP, "t_settle": T_SETTLE, "f_tri": F_TRI, "n_periods": 2}
 
 
@@ -159,14 +167,26 @@ def measure_startup(c: pdk.Corner, tag: str) -> dict:
     return {"startup_time": max(times), "quiescent_current": max(iq)}
 
 
+# The inputs drive only gates: a DC current through them means the operating point is not
+# a solution (measured: a failed op at ss 27 C reported 14 uA from vdd33 and 0.6 uA into en)
+GATE_CURRENT_MAX = 10e-12
+
+
+def off_current(r: dict, where: str) -> float:
+    """Supply current (vdd33 + vdd3) of one disabled operating point, refused when the
+    ideal sources on the gate-only inputs carry current (a non-converged point)."""
+    for src in ("i(vin)", "i(ven)"):
+        if abs(float(r[src][0])) > GATE_CURRENT_MAX:
+            raise MeasureError(f"{where}: {src} = {float(r[src][0]):.3g} A into gates only: "
+                               "the operating point did not converge")
+    return abs(float(r["i(vdd33)"][0])) + abs(float(r["i(vdd3)"][0]))
+
+
 def measure_off(c: pdk.Corner, tag: str) -> dict[str, float]:
     out = {}
     for temp in OFF_TEMPS:
-        worst = 0.0
-        for v in (0, 3):
-            r = sim.read_raw(_folder("off", c, tag) / f"off_{temp}_vin{v}.raw")
-            worst = max(worst, abs(float(r["i(vdd33)"][0])) + abs(float(r["i(vdd3)"][0])))
-        out[temp] = worst
+        raws = [_folder("off", c, tag) / f"off_{temp}_vin{v}.raw" for v in (0, 3)]
+        out[temp] = max(off_current(sim.read_raw(f), str(f)) for f in raws)
     return out
 
 

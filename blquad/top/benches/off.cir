@@ -7,6 +7,10 @@ Vss   vss   0 0
 Ven   en    0 0
 Vin   vin   0 0
 Cload vout  0 100f
+* gmin/abstol low, itl1 1000: every node is held by pA leakage here; with the defaults the
+* operating point at ss 27 C failed gmin and source stepping and reported 14 uA from vdd33
+* and 0.6 uA into en (measure_off refuses such a point by its input currents)
+.options gmin=1e-15 abstol=1e-15 itl1=1000
 .control
 foreach t 27 125
   option temp = $t
