@@ -63,8 +63,10 @@ datasheet: sim layout postlayout views
 	$(PY) -m blquad check --run $(RUN)
 	$(PY) -m blquad check --run $(EXTRACTED)
 
+# one pytest worker per core (the kit DRC/LVS runs inside the tests are single-threaded);
+# a module's fixtures stay in one worker (--dist loadfile), so each layout is built once
 unit: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $$(nproc) --dist loadfile
 
 # Each planted circuit fault must make the spec check fail (the command exits 0 only then);
 # the planted layout faults are caught in the unit tests (tests/test_*_layout.py).
@@ -72,9 +74,12 @@ faults: venv
 	$(PY) -m blquad fault feedback_2
 	$(PY) -m blquad fault pass_div10
 
+# CI signs off on the extracted netlists: the same benches (short form) at the CI corners and
+# the Monte Carlo, the stricter of the two runs.  The schematic run is the main command's
+# (`make`): both on a 2-core machine took 75 min (measured), over CI's 60.
 test: unit
 	$(PY) -m blquad netlists --check
-	$(MAKE) sim faults postlayout views check
+	$(MAKE) faults postlayout views check-extracted
 
 release:
 	$(MAKE) datasheet FORM=full RUN=release

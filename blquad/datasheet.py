@@ -196,8 +196,10 @@ def write(run: str = "schematic") -> Path:
         "device on and off); here each decision is translated to 0-3 V logic by cascode-voltage-switch "
         "level shifters, decoded by a NAND/NOR pair so exactly one of four switches (PMOS to vdd3 and "
         "vdd2, NMOS to vdd1 and vss) drives vout, each with at least 2 V of gate drive. No static "
-        "current path. For speed each comparator output drives its first level shifter directly on one "
-        "input and one skewed span inverter on the other (blquad/qst/netlist.py explains the choice).",
+        "current path. For speed each comparator drives its first level shifter directly, and a skewed "
+        "span inverter on the shifter's other input: a rising input leaves the comparator at its output, "
+        "a falling one first at its inner node ps (P1 winning over the feedback P3), nanoseconds earlier, "
+        "so each shifter reads the node that moves first for the edge it carries (blquad/qst/netlist.py).",
         "",
         "**Bulks.** NMOS bulks sit in isolated p-wells (nBuLay under an n-well ring) at each span's low rail, "
         "PMOS n-wells at its high rail. Measured with the same sizes and every NMOS bulk on the substrate:",

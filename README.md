@@ -11,7 +11,8 @@ venv (`.venv`) and install what they need:
 make            # the whole flow at the CI corners (tt/27 C typical): netlists, benches, layouts with
                 # DRC/LVS, extraction and post-layout benches, LEF, Verilog-A model, datasheet/datasheet.md
 make test       # what CI runs: unit tests (with the planted layout faults), netlist regeneration check,
-                # short benches, spec check, planted circuit faults, post-layout sign-off, views
+                # planted circuit faults, layout + extraction + the short benches on the extracted
+                # netlists with the spec check (post-layout sign-off), LEF and Verilog-A checks
 ```
 
 `make release` runs the full form (every process corner x -40/27/125 C x rails +-5 %, 200 Monte
@@ -42,6 +43,6 @@ needed.  Single steps: `make sim`, `make layout`, `make postlayout`, `make views
 
 ## Packages
 numpy, scipy (the Verilog-A model's fits), matplotlib, spicelib 1.6.4 (netlists and raw files),
-PyYAML, gdstk 1.0.2 (layout), klayout (layout pictures, result databases), pytest.  The kit's
+PyYAML, gdstk 1.0.2 (layout), klayout (layout pictures, result databases), pytest, pytest-xdist (the unit tests on every core).  The kit's
 DRC/LVS scripts run with `$PYTHON_EXE`, the image's Python that has klayout; extraction and the LEF
 use Magic with the kit's magicrc.
