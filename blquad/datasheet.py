@@ -126,7 +126,8 @@ def netlist_listing() -> str:
 def section_hooks(run: str) -> list[str]:
     """Sections other blocks contribute (each module may define datasheet_section(run))."""
     out = []
-    for mod in ("blquad.top.benches", "blquad.ldo.benches", "blquad.top.layout", "blquad.layout.pex"):
+    for mod in ("blquad.top.benches", "blquad.ldo.benches", "blquad.top.layout", "blquad.layout.pex",
+                "blquad.top.vamodel"):
         try:
             m = importlib.import_module(mod)
         except ImportError:

@@ -53,13 +53,16 @@ def write_lef(gds: Path, cell: str, out: Path, ports: list[str], directions: dic
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
     pins = " ".join(f"{p} {pin_use(p)} {directions.get(p, 'inout')}" for p in ports)
-    driver = out.with_suffix(".tcl")
+    # Magic's driver and log go to the build tree: `out` may be a committed view's folder
+    work = sim.BUILD / "lef" / cell
+    work.mkdir(parents=True, exist_ok=True)
+    driver = work / f"{cell}.tcl"
     driver.write_text(f"set gds {{{gds}}}\nset cell {{{cell}}}\nset out {{{out}}}\nset pins {{{pins}}}\n"
                       f"source {{{LEF_TCL}}}\n")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(driver)],
-                       capture_output=True, text=True, cwd=out.parent, timeout=300)
+                       capture_output=True, text=True, cwd=work, timeout=300)
     log = p.stdout + p.stderr
-    out.with_suffix(".log").write_text(log)
+    (work / f"{cell}.log").write_text(log)
     errors = [l for l in log.splitlines() if l.startswith("LEF-ERROR")]
     if errors or not out.is_file():
         raise LefError(f"Magic wrote no LEF for {cell}: {'; '.join(errors) or log[-1500:]}")

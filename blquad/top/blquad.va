@@ -83,66 +83,67 @@ module blquad(vin, vout, en, vdd33, vdd3, vdd2, vdd1, vss);
     parameter real dq = 0.02;            // q travel short of the far end at which the loop flips
 
     // thresholds: vt = lo + vt_a + vt_b * span (V, V, V/V)
-    parameter real vtr3_a = -0.007;
-    parameter real vtr3_b = 0.66;
-    parameter real vtf3_a = 0.08033;
-    parameter real vtf3_b = 0.25;
-    parameter real vtr2_a = -0.007;
-    parameter real vtr2_b = 0.66;
-    parameter real vtf2_a = 0.08033;
-    parameter real vtf2_b = 0.25;
-    parameter real vtr1_a = -0.007;
-    parameter real vtr1_b = 0.66;
-    parameter real vtf1_a = 0.08033;
-    parameter real vtf1_b = 0.25;
+    parameter real vtr3_a = -0.02033;
+    parameter real vtr3_b = 0.67;
+    parameter real vtf3_a = 0.03367;
+    parameter real vtf3_b = 0.31;
+    parameter real vtr2_a = -0.02033;
+    parameter real vtr2_b = 0.67;
+    parameter real vtf2_a = 0.043;
+    parameter real vtf2_b = 0.3;
+    parameter real vtr1_a = -0.02033;
+    parameter real vtr1_b = 0.67;
+    parameter real vtf1_a = 0.03233;
+    parameter real vtf1_b = 0.31;
     // trip dynamics: slope factor n (1), weak-inversion time tw (s), saturated time ts (s)
-    parameter real nr3 = 2.628 from (0:inf);
-    parameter real twr3 = 7.117e-08 from (0:inf);
-    parameter real tsr3 = 2.889e-09 from (0:inf);
-    parameter real nf3 = 1.943 from (0:inf);
-    parameter real twf3 = 4.232e-07 from (0:inf);
-    parameter real tsf3 = 4.631e-09 from (0:inf);
-    parameter real nr2 = 2.746 from (0:inf);
-    parameter real twr2 = 5.254e-08 from (0:inf);
-    parameter real tsr2 = 3.283e-09 from (0:inf);
-    parameter real nf2 = 1.969 from (0:inf);
-    parameter real twf2 = 4.393e-07 from (0:inf);
-    parameter real tsf2 = 4.992e-09 from (0:inf);
-    parameter real nr1 = 4.009 from (0:inf);
-    parameter real twr1 = 2.325e-08 from (0:inf);
-    parameter real tsr1 = 4.098e-09 from (0:inf);
-    parameter real nf1 = 1.816 from (0:inf);
-    parameter real twf1 = 7.194e-07 from (0:inf);
-    parameter real tsf1 = 6.341e-09 from (0:inf);
+    parameter real nr3 = 3.408 from (0:inf);
+    parameter real twr3 = 2.91e-08 from (0:inf);
+    parameter real tsr3 = 3.261e-09 from (0:inf);
+    parameter real nf3 = 1.377 from (0:inf);
+    parameter real twf3 = 6.717e-08 from (0:inf);
+    parameter real tsf3 = 1.694e-09 from (0:inf);
+    parameter real nr2 = 3.081 from (0:inf);
+    parameter real twr2 = 1.961e-08 from (0:inf);
+    parameter real tsr2 = 2.54e-09 from (0:inf);
+    parameter real nf2 = 2.401 from (0:inf);
+    parameter real twf2 = 2.027e-07 from (0:inf);
+    parameter real tsf2 = 5.893e-09 from (0:inf);
+    parameter real nr1 = 2.814 from (0:inf);
+    parameter real twr1 = 2.586e-08 from (0:inf);
+    parameter real tsr1 = 1.59e-09 from (0:inf);
+    parameter real nf1 = 2.228 from (0:inf);
+    parameter real twf1 = 2.813e-07 from (0:inf);
+    parameter real tsf1 = 3.684e-09 from (0:inf);
     // output switches (Ohm): source = vout pulled up to the rail, sink = pulled down
-    parameter real r3_src = 920.4 from (0:inf);
-    parameter real r2_src = 1983 from (0:inf);
-    parameter real r2_snk = 1260 from (0:inf);
-    parameter real r1_src = 744.2 from (0:inf);
+    parameter real r3_src = 943.3 from (0:inf);
+    parameter real r2_src = 2062 from (0:inf);
+    parameter real r2_snk = 1311 from (0:inf);
+    parameter real r1_src = 790.3 from (0:inf);
     parameter real r1_snk = 1053 from (0:inf);
-    parameter real r0_snk = 602.1 from (0:inf);
-    parameter real cout = 3.759e-14 from [0:inf);   // F, the block's own output capacitance
+    parameter real r0_snk = 645.1 from (0:inf);
+    parameter real cout = 1.121e-13 from [0:inf);   // F, the trigger core's own output capacitance
+    parameter real cout_block = 6.517e-14 from [0:inf);      // F, the block's vout route beyond the core (not with core_only)
 
     // LDO rails: final value gain * vdd3 (V/V), output resistance (Ohm)
-    parameter real gain2 = 0.6648 from (0:1];
-    parameter real gain1 = 0.3323 from (0:1];
-    parameter real rout2 = 0.06351 from (0:inf);
-    parameter real rout1 = 0.06303 from (0:inf);
+    parameter real gain2 = 0.6646 from (0:1];
+    parameter real gain1 = 0.3322 from (0:1];
+    parameter real rout2 = 0.3918 from (0:inf);
+    parameter real rout1 = 0.2428 from (0:inf);
     // start-up after en rises: delay (s), time constant (s); decay after en falls (s)
-    parameter real td2 = 3.826e-08 from (0:inf);
-    parameter real tau2 = 1.191e-08 from (0:inf);
-    parameter real toff2 = 2.949e-08 from (0:inf);
-    parameter real td1 = 1.952e-08 from (0:inf);
-    parameter real tau1 = 2.924e-08 from (0:inf);
-    parameter real toff1 = 2.445e-08 from (0:inf);
-    parameter real tdq = 1.079e-07 from (0:inf);     // the trigger's supply (its level 3)
-    parameter real tauq = 1.391e-10 from (0:inf);
-    parameter real toffq = 6.008e-09 from (0:inf);
+    parameter real td2 = 2.761e-08 from (0:inf);
+    parameter real tau2 = 1.643e-08 from (0:inf);
+    parameter real toff2 = 1.905e-08 from (0:inf);
+    parameter real td1 = 2.339e-08 from (0:inf);
+    parameter real tau1 = 1.762e-08 from (0:inf);
+    parameter real toff1 = 1.577e-08 from (0:inf);
+    parameter real tdq = 2.941e-08 from (0:inf);     // the trigger's supply (its level 3)
+    parameter real tauq = 2.277e-08 from (0:inf);
+    parameter real toffq = 6.462e-09 from (0:inf);
     // supply currents (A) enabled (static input) and disabled
-    parameter real i33_on = 0.0002243 from [0:inf);
-    parameter real i3_on = 1.531e-05 from [0:inf);
-    parameter real i33_off = 3.351e-11 from [0:inf);
-    parameter real i3_off = 7.769e-12 from [0:inf);
+    parameter real i33_on = 0.0003507 from [0:inf);
+    parameter real i3_on = 1.502e-05 from [0:inf);
+    parameter real i33_off = 6.328e-11 from [0:inf);
+    parameter real i3_off = 7.786e-12 from [0:inf);
 
     real span, vt_rise, vt_fall, x_rise, x_fall, flip, rise, fall, rate;   // one loop
     real t1, t2, t3, w1, w2, w3, v3;                                          // output switches
@@ -200,6 +201,6 @@ module blquad(vin, vout, en, vdd33, vdd3, vdd2, vdd1, vss);
         if (abs(V(vout) - (w3 * v3 + w2 * V(vdd2) + w1 * V(vdd1) + t1 * V(vss))) > 0.01)
             step_max = min(step_max, T_EDGE);
         $bound_step(step_max);     // once: openvaf keeps only the last call
-        I(vout, vss) <+ ddt(cout * V(vout, vss));
+        I(vout, vss) <+ ddt((cout + (1 - core_only) * cout_block) * V(vout, vss));
     end
 endmodule

@@ -38,6 +38,7 @@ HERE = Path(__file__).resolve().parent
 VA = HERE / "blquad.va"
 BENCHES = HERE / "benches"
 TRAN, ENABLE = BENCHES / "va_tran.cir", BENCHES / "va_enable.cir"
+REPORT = sim.BUILD / "vamodel" / "validation.txt"    # the last validation, for the datasheet
 TOP_NETLIST = HERE / "blquad.spice"
 OUT = sim.BUILD / "vamodel"
 
@@ -463,6 +464,20 @@ def extract_core(waves: dict, dq: float) -> dict[str, float]:
     return p
 
 
+def extract_block_wire(fig: dict, switches: dict) -> float:
+    """The block's output capacitance beyond the core's (its vout route from qst to the pin:
+    ~57 fF in the extraction): from the block's own 10-90 % times through the core's switch
+    resistances, t = ln(9) * R_switch * (C_LOAD + cout + cout_block), the median over the
+    staircase's moves (va_enable.cir loads vout with C_LOAD too)."""
+    extra = []
+    for k, t in fig.items():
+        if k.startswith("t1090_") and k.endswith("@on"):
+            frm, to = (int(x) for x in k[6:-3].split("to"))
+            r = switches[transition_of(frm, to)[2]]
+            extra.append(t / (math.log(9) * r) - C_LOAD - switches["cout"])
+    return float(max(np.median(extra), 0.0)) if extra else 0.0
+
+
 def extract_block(fig: dict, dq: float) -> dict[str, float]:
     """The enable and LDO parameters from the block's figures (figures_block): rail gains,
     output resistances, start-up delay and time constant from t50/t98, decay from t50, and
@@ -560,6 +575,7 @@ def generate(waves: dict | None = None, va: Path = VA, duts=None) -> tuple[str, 
     fig = figures(waves)
     p = extract_core(waves, dq)
     p.update(extract_block(fig, dq))
+    p["cout_block"] = extract_block_wire(fig, p)
     return write_parameters(text, p), fig
 
 
@@ -573,6 +589,21 @@ def stale(committed: str, fresh: str) -> list[str]:
     if PARAM_RE.sub(r"\1", committed) != PARAM_RE.sub(r"\1", fresh):
         bad.append("(text outside the parameter values)")
     return bad
+
+
+def datasheet_section(run: str, fig) -> str:
+    """The Verilog-A model's last validation against the transistor level (REPORT)."""
+    head = ["## Verilog-A model (`blquad/top/blquad.va`)", "",
+            "Behavioural model with the block's pins: six thresholds with their span dependence, the "
+            "weak-inversion trip dynamics, four levels through switch resistances, output capacitance, "
+            "enable start-up and decay, LDO rails (gain, output resistance), supply currents. Parameters "
+            "from `python -m blquad.top.vamodel generate` (characterisation of the extracted netlists, "
+            "tt 27 C); validated on the same benches: thresholds and levels within 20 mV, times, "
+            "resistances and currents within 20 %.", ""]
+    if not REPORT.is_file():
+        return "\n".join(head + ["Not validated in this build (`make views`).", ""])
+    verdict, _, table_text = REPORT.read_text().partition("\n")
+    return "\n".join(head + [f"Last validation: **{verdict}**.", "", "```", table_text.rstrip(), "```", ""])
 
 
 def main(argv=None) -> int:
@@ -594,6 +625,9 @@ def main(argv=None) -> int:
     bad = stale(VA.read_text(), text) if args.step == "check" else []
     ok, report = validate(reference)
     print(report)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(f"{'all rows pass' if ok else 'FAILING rows'} ({'schematic' if args.schematic else 'extracted'} "
+                      f"netlists)\n{report}\n")
     if bad:
         print(f"blquad.va differs from a fresh generation: {', '.join(bad)} (run generate)")
     return 0 if ok and not bad else 1

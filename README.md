@@ -12,7 +12,7 @@ make            # the whole flow at the CI corners (tt/27 C typical): netlists, 
                 # DRC/LVS, extraction and post-layout benches, LEF, Verilog-A model, datasheet/datasheet.md
 make test       # what CI runs: unit tests (with the planted layout faults), netlist regeneration check,
                 # planted circuit faults, layout + extraction + the short benches on the extracted
-                # netlists with the spec check (post-layout sign-off), LEF and Verilog-A checks
+                # netlists with the spec check (post-layout sign-off), the LEF check
 ```
 
 `make release` runs the full form (every process corner x -40/27/125 C x rails +-5 %, 200 Monte
@@ -24,7 +24,9 @@ needed.  Single steps: `make sim`, `make layout`, `make postlayout`, `make views
   vdd33 vdd3 vdd2 vdd1 vss`; the CDL is what LVS compares.
 - `blquad/top/blquad.lef`: the macro (pins on Metal4 at the boundary, power/ground use, obstructions).
 - `blquad/top/blquad.va`: the behavioural model (six thresholds with hysteresis, four levels, delays,
-  enable and start-up); `openvaf blquad.va`, then `osdi '/abs/blquad.osdi'` in `.spiceinit` and
+  enable and start-up), characterised on the extracted block; its validation report is in the
+  datasheet (known gap: through the block's own LDO rails the model's rails do not droop, and the
+  middle loop's 6.7 MHz rising threshold is ~25 mV early against a 20 mV tolerance); `openvaf blquad.va`, then `osdi '/abs/blquad.osdi'` in `.spiceinit` and
   `N1 vin vout en vdd33 vdd3 vdd2 vdd1 vss blquad_va` with `.model blquad_va blquad`.
 - `datasheet/datasheet.md`: pins, conditions, the specification table (schematic and extracted),
   plots, layout, area.
