@@ -122,3 +122,14 @@ def test_floating_conductors_are_tied_and_a_lost_port_is_attached(tmp_path):
     assert "Rport_vdd vdd vdd.n1 0.001" in lines                    # the node nearest the pin
     assert "Rfloat0 fl# 0 1e+12" in lines
     assert pex.tie_floating(net, "c") == 0                          # tied once, not again
+
+
+def test_a_partial_run_keeps_the_other_cells_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(pex.sim, "BUILD", tmp_path)
+    folder = tmp_path / "results" / "x"
+    folder.mkdir(parents=True)
+    names = ["qst.dc.tt_27C.json", "ldo_2v0.ldo.tt_27C.json", "ldo_1v0.ldo_mc.tt_27C_mc1.json", "blquad.block.tt_27C.json"]
+    for n in names:
+        (folder / n).write_text("{}")
+    pex.clear_results("x", ["ldo"])
+    assert sorted(f.name for f in folder.iterdir()) == ["blquad.block.tt_27C.json", "qst.dc.tt_27C.json"]

@@ -357,6 +357,16 @@ def schematic_run(run: str) -> str:
     return "schematic" if run == "extracted" else run.removesuffix("_extracted")
 
 
+def clear_results(run: str, cells) -> None:
+    """Drop the stored figures of `cells` (their subcircuits' result files) from `run`, and
+    only those: a post-layout run of some cells keeps the others' figures in the table."""
+    folder = sim.BUILD / "results" / run
+    prefixes = tuple(f"{sub}." for c in cells for sub in CELLS[c][0])
+    for f in folder.glob("*.json") if folder.is_dir() else ():
+        if f.name.startswith(prefixes):
+            f.unlink()
+
+
 def postlayout(run: str = "extracted", short: bool = True, cells=tuple(CELLS), corners=None,
                mc: int | None = None, layout_dir: Path | None = None, benches_only=None) -> dict[str, Path]:
     """Extract every cell from the block's layout and run each cell's benches on its extracted
@@ -365,7 +375,7 @@ def postlayout(run: str = "extracted", short: bool = True, cells=tuple(CELLS), c
     from ..qst import benches as qst_benches
     from ..top import benches as top_benches
     corners = corners or (pdk.CI_CORNERS if short else pdk.FULL_CORNERS)
-    shutil.rmtree(sim.BUILD / "results" / run, ignore_errors=True)
+    clear_results(run, cells)
     need = set(cells) | ({"qst"} if "blquad" in cells else set())    # the block's DC sweep runs on qst
     netlists, lay = extract_all(tuple(c for c in CELLS if c in need), layout_dir)
     for r in (run, schematic_run(run)):          # the area row belongs to both tables
