@@ -79,16 +79,22 @@ faults: venv
 	$(PY) -m blquad fault pass_div10
 
 # CI signs off on the extracted netlists: the same benches (short form) at the CI corners and
-# the Monte Carlo, the stricter of the two runs.  The Verilog-A model's validation (`make
-# views`) is not in CI yet: through the block's own rails one dynamic threshold misses its
-# 20 mV by ~5 mV (the model's rails are stiff, the LDO rails droop ~20 mV at an output move).  The schematic run is the main command's
+# the Monte Carlo, the stricter of the two runs, then the views: the LEF against the layout and
+# the Verilog-A model against the extracted block.  The schematic run is the main command's
 # (`make`): both on a 2-core machine took 75 min (measured), over CI's 60.
 test: unit
 	$(PY) -m blquad netlists --check
-	$(MAKE) faults postlayout lef check-extracted
+	$(MAKE) faults postlayout lef views check-extracted
 
-release:
-	$(MAKE) datasheet FORM=full RUN=release
+# The full form: every process corner x -40/27/125 C x rails +-5 %, 200 Monte Carlo samples, on
+# the schematic and on the extracted netlists.  Its report, the spec table of both runs, goes to
+# datasheet/release.txt even when a row fails (the exit status tells).
+release: venv tests/fixtures/reference_deck.txt
+	$(PY) -m blquad sim --form full --run release
+	-$(PY) -m blquad.layout.pex postlayout --form full --run release_extracted
+	{ echo "blquad release run: schematic (run release)"; $(PY) -m blquad check --run release; s=$$?; \
+	  echo; echo "extracted (run release_extracted)"; $(PY) -m blquad check --run release_extracted; \
+	  exit $$((s | $$?)); } > datasheet/release.txt
 
 clean:
 	rm -rf build

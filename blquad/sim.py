@@ -56,9 +56,14 @@ class Job:
 def _write_inputs(job: Job) -> Path:
     d = job.folder
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk.spiceinit(), d / ".spiceinit")
+    for name, text in job.files.items():
+        (d / name).write_text(text)
+    if ".spiceinit" not in job.files:           # a job may bring its own (the kit's + a model)
+        shutil.copy(pdk.spiceinit(), d / ".spiceinit")
     # One thread per ngspice: jobs run in parallel on every core, and a second OpenMP thread
-    # per run cost 1.7x the CPU time for 1.2x less wall time (block staircase, measured).
+    # per run cost 1.7x the CPU time for 1.2x less wall time (block staircase, measured);
+    # without this line OpenMP takes a thread per core in every run, and parallel runs of the
+    # Verilog-A model on 2 cores took minutes instead of a second each (measured).
     with open(d / ".spiceinit", "a") as f:
         f.write("\nset num_threads=1\n")
     params = {f"{k}_rail": job.corner.rail(k) for k in pdk.RAILS}
@@ -73,8 +78,6 @@ def _write_inputs(job: Job) -> Path:
         nodes = " ".join(job.connect.get(p, p) for p in ports)
         dut = f".include {job.dut.resolve()}\nXdut {nodes} {job.subckt}\n"
     (d / "dut.inc").write_text(dut)
-    for name, text in job.files.items():
-        (d / name).write_text(text)
     shutil.copy(job.bench, d / job.bench.name)
     for f in d.glob("*.raw"):
         f.unlink()

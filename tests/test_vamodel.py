@@ -60,19 +60,19 @@ def test_switch_resistances_and_output_capacitance_are_recovered():
     assert p["cout"] == pytest.approx(cout, rel=0.05)
 
 
-def synthetic_trip_events(n, tw, ts, vt, delay):
+def synthetic_trip_events(n, tw, ts, vt, delay, deg=0.0):
     """Ramps at three rates and two steps, their output times made by the model's own trip
-    integral (the fit must find n, tw, ts back)."""
+    integral (the fit must find n, tw, ts, or deg, back)."""
     events = []
     for slope in (4e6, 12e6, 40e6):                       # V/s
         grid = np.arange(0, 0.5 / slope, vm.DT)
         vin = vt + slope * grid
-        t_meas = vm.trip_time(grid, vin - vt, n, tw, ts, 1 - DQ) + delay
+        t_meas = vm.trip_time(grid, vin - vt, n, tw, ts, 1 - DQ, deg) + delay
         events.append(vm.TripEvent(grid, vin, t_meas, delay, slope / vm.TOL_V))
     for overdrive in (0.3, 0.5):
         grid = np.arange(0, 50e-9, vm.DT)
         vin = np.full_like(grid, vt + overdrive)
-        t_meas = vm.trip_time(grid, vin - vt, n, tw, ts, 1 - DQ) + delay
+        t_meas = vm.trip_time(grid, vin - vt, n, tw, ts, 1 - DQ, deg) + delay
         events.append(vm.TripEvent(grid, vin, t_meas, delay, 1 / (vm.TOL_REL * t_meas)))
     return events
 
@@ -81,6 +81,18 @@ def test_trip_dynamics_are_recovered():
     n, tw, ts, vt = 2.5, 60e-9, 3e-9, 0.65
     found = vm.fit_trip(synthetic_trip_events(n, tw, ts, vt, 0.2e-9), vt, 1.0, 1 - DQ)
     assert found == pytest.approx((n, tw, ts), rel=0.05)
+
+
+def test_rail_degeneration_is_recovered_and_leaves_the_dc_threshold():
+    n, tw, ts, vt, deg = 2.5, 60e-9, 3e-9, 0.65, 0.02
+    x = np.linspace(-0.2, 0.5, 701)
+    y = vm.degenerated(x, n * vm.UT, deg)
+    assert np.all(y[x <= 0] == x[x <= 0]) and np.all(np.diff(y) > 0)
+    events = synthetic_trip_events(n, tw, ts, vt, 0.2e-9, deg)
+    assert vm.fit_degeneration(events, vt, 1.0, 1 - DQ, n, tw, ts) == pytest.approx(deg, rel=0.05)
+    # the same events without degeneration come out earlier: the fit is not a constant
+    assert vm.fit_degeneration(synthetic_trip_events(n, tw, ts, vt, 0.2e-9), vt, 1.0, 1 - DQ, n, tw, ts) \
+        == pytest.approx(0.0, abs=1e-3)
 
 
 def test_trip_waits_below_threshold_and_is_later_on_a_faster_ramp():

@@ -16,6 +16,12 @@
 // (within dq).  Below the threshold the rate is negative (down to -1/tw), so the DC threshold
 // is vt itself, and a ramp trips later the faster it is.  n is an effective slope factor:
 // the loop's own positive feedback makes the trip steeper than one device's n*UT.
+// On the block's own LDO rails (not with core_only) the trip sees less overdrive:
+//     x -> x - deg * (1 - exp(-x/(n*UT)))   above the threshold, unchanged below it
+// In the last ~5 ns before a flip a comparator draws 50-80 uA of transition current from its
+// upper rail into its lower one; the LDOs, stiff at DC, give way by 5-10 mV at those rates,
+// against the input.  A ramp, which dwells in that region, trips later; a 1 V step hardly
+// notices; the DC thresholds stay where they are.
 // The flipped loops select one output switch: its rail through a resistance that depends on
 // the level and on whether the switch sources or sinks, into the load plus cout.
 //
@@ -30,15 +36,15 @@
 `include "disciplines.vams"
 
 // one loop: state q (0..1) integrates the trip rate, latch b (0/1) flips at the ends of q
-`define LOOP(q, b, lo, hi, vtr_a, vtr_b, nr, twr, tsr, vtf_a, vtf_b, nf, twf, tsf) \
+`define LOOP(q, b, lo, hi, vtr_a, vtr_b, nr, twr, tsr, degr, vtf_a, vtf_b, nf, twf, tsf, degf) \
     span = V(hi, lo); \
     vt_rise = V(lo) + vtr_a + vtr_b * span; \
     vt_fall = V(lo) + vtf_a + vtf_b * span; \
     x_rise = V(vin) - max(vt_rise, (vt_rise + vt_fall) / 2); \
     x_fall = min(vt_fall, (vt_rise + vt_fall) / 2) - V(vin); \
     flip = clamp01(V(b)); \
-    rise = trip_rate(x_rise, nr * $vt, twr, tsr); \
-    fall = trip_rate(x_fall, nf * $vt, twf, tsf); \
+    rise = trip_rate(degenerated(x_rise, nr * $vt, (1 - core_only) * degr), nr * $vt, twr, tsr); \
+    fall = trip_rate(degenerated(x_fall, nf * $vt, (1 - core_only) * degf), nf * $vt, twf, tsf); \
     rate = (1 - flip) * rise - flip * fall; \
     step_max = min(step_max, dq / max((1 - flip) * rise + flip * fall, 1e3)); \
     I(q) <+ C_STATE * (ddt(V(q)) - rate + (V(q) - flip) / T_REST) \
@@ -114,6 +120,13 @@ module blquad(vin, vout, en, vdd33, vdd3, vdd2, vdd1, vss);
     parameter real nf1 = 2.228 from (0:inf);
     parameter real twf1 = 2.813e-07 from (0:inf);
     parameter real tsf1 = 3.684e-09 from (0:inf);
+    // overdrive the trip loses on the block's own LDO rails (V; not with core_only)
+    parameter real degr3 = 0.005369;
+    parameter real degf3 = 0.01416;
+    parameter real degr2 = 0.02539;
+    parameter real degf2 = 0.008361;
+    parameter real degr1 = 0.008312;
+    parameter real degf1 = 0.005851;
     // output switches (Ohm): source = vout pulled up to the rail, sink = pulled down
     parameter real r3_src = 943.3 from (0:inf);
     parameter real r2_src = 2062 from (0:inf);
@@ -159,6 +172,14 @@ module blquad(vin, vout, en, vdd33, vdd3, vdd2, vdd1, vss);
         end
     endfunction
 
+    // overdrive x less what the rails take from it: deg * (1 - exp(-x/nvt)) above the
+    // threshold, nothing below (|deg| < nvt keeps it monotonic, the DC threshold stays)
+    analog function real degenerated;
+        input x, nvt, deg;
+        real x, nvt, deg;
+        degenerated = x - deg * (1 - exp(-max(x, 0) / nvt));
+    endfunction
+
     analog function real step;             // smooth 0 -> 1 around z = 0
         input z;
         real z;
@@ -182,9 +203,9 @@ module blquad(vin, vout, en, vdd33, vdd3, vdd2, vdd1, vss);
         I(vdd33, vss) <+ (1 - core_only) * (on * i33_on + (1 - on) * i33_off);
         I(vdd3, vss) <+ (1 - core_only) * (on * i3_on + (1 - on) * i3_off);
 
-        `LOOP(q3, b3, vss, vdd1, vtr3_a, vtr3_b, nr3, twr3, tsr3, vtf3_a, vtf3_b, nf3, twf3, tsf3)
-        `LOOP(q2, b2, vdd1, vdd2, vtr2_a, vtr2_b, nr2, twr2, tsr2, vtf2_a, vtf2_b, nf2, twf2, tsf2)
-        `LOOP(q1, b1, vdd2, vdd3, vtr1_a, vtr1_b, nr1, twr1, tsr1, vtf1_a, vtf1_b, nf1, twf1, tsf1)
+        `LOOP(q3, b3, vss, vdd1, vtr3_a, vtr3_b, nr3, twr3, tsr3, degr3, vtf3_a, vtf3_b, nf3, twf3, tsf3, degf3)
+        `LOOP(q2, b2, vdd1, vdd2, vtr2_a, vtr2_b, nr2, twr2, tsr2, degr2, vtf2_a, vtf2_b, nf2, twf2, tsf2, degf2)
+        `LOOP(q1, b1, vdd2, vdd3, vtr1_a, vtr1_b, nr1, twr1, tsr1, degr1, vtf1_a, vtf1_b, nf1, twf1, tsf1, degf1)
         // thermometer code of the flipped loops -> one switch on (loop 3 flips first); level 3
         // is the trigger's own supply, down while disabled (as are the LDO rails)
         t3 = clamp01(V(b3));

@@ -57,7 +57,11 @@ T_MAX, T_MAX_BLOCK = 0.2e-9, 0.5e-9
 # Enable pulse (s, A): up at T_ON, rails loaded from T_LOAD to T_UNLOAD with the LDO spec's held
 # load (4 mA: the sub-ohm output resistance moves a rail by ~0.3 mV), from T_IN the reference
 # staircase's levels held T_STEP each (shorter than its 0.25 us: the simulation of the block is
-# the costly one), then the 6.7 MHz triangle, vin back to 0 and en down after T_HOLD.
+# the costly one), then a triangle at each of BLOCK_RAMPS, vin back to 0 for T_HOLD after each,
+# and en down.  The first (the reference's 6.7 MHz) fits the rails' degeneration of the trips
+# (extract_degeneration); the second is held out of every fit, to validate the model at a rate
+# it was not fitted on.
+BLOCK_RAMPS = (qst_benches.F_TRIANGLE, 2e6)
 T_ON, T_LOAD, T_UNLOAD, I_LOAD = 20e-9, 500e-9, 650e-9, 4e-3
 T_IN, T_STEP, T_HOLD = 800e-9, 100e-9, 100e-9
 T_AVERAGE = 20e-9            # settled values: mean over this before the next event
@@ -69,6 +73,7 @@ UT = 1.380649e-23 * (CORNER.temp + 273.15) / 1.602176634e-19
 DT = 10e-12                  # grid of the trip integral
 DIGITS = 4                   # significant digits written into blquad.va
 STALE_V, STALE_REL = 1e-3, 0.02   # committed against fresh: thresholds (V), everything else (relative)
+VOLTS = ("vt", "deg")             # parameters in volts (thresholds, the rails' degeneration): STALE_V
 
 LOOPS = (3, 2, 1)            # spec numbering: loop 3 is the bottom one (vss..vdd1), it trips first
 DIRECTIONS = {"r": "rise", "f": "fall"}    # the input direction a threshold belongs to
@@ -94,10 +99,20 @@ def trip_rate(x, nvt, tw, ts):
     return (1 - e) / (tw * e + ts)
 
 
-def trip_time(t_grid, x, n, tw, ts, q_trip) -> float:
+def degenerated(x, nvt, deg):
+    """Overdrive left to the trip on the block's own rails, as blquad.va's degenerated(): the
+    comparator's transition current, which grows with the overdrive up to its flip, moves the
+    LDO rails (their impedance at ~100 MHz, not their sub-ohm DC value) against the input by
+    up to `deg`.  Zero at and below the threshold (the DC thresholds stay), slope 1 - deg/nvt
+    there (deg < nvt keeps it monotonic)."""
+    x = np.asarray(x, float)
+    return x - deg * (1 - np.exp(-np.maximum(x, 0) / nvt))
+
+
+def trip_time(t_grid, x, n, tw, ts, q_trip, deg: float = 0.0) -> float:
     """First time the state, integrating trip_rate(x) from 0 and held at 0 from below, reaches
-    q_trip (inf if it never does within the grid)."""
-    r = trip_rate(x, n * UT, tw, ts)
+    q_trip (inf if it never does within the grid); deg: the rails' degeneration (block)."""
+    r = trip_rate(degenerated(x, n * UT, deg), n * UT, tw, ts)
     s = np.concatenate(([0.0], np.cumsum(0.5 * (r[1:] + r[:-1]) * np.diff(t_grid))))
     q = s - np.minimum.accumulate(np.minimum(s, 0.0))
     k = int(np.argmax(q >= q_trip))
@@ -150,22 +165,30 @@ class Dut:
 TRIANGLE = "Vin vin 0 PWL(0 0 {0.5/f_tri} {vdd3_rail} {1/f_tri} 0) r=0\n"   # as the qst triangle bench
 
 
+def triangle_windows() -> list[tuple[float, float, float]]:
+    """(rate, start, end) of each triangle of the enable bench: TRIANGLE_PERIODS and a quarter
+    of BLOCK_RAMPS in turn after the staircase, T_HOLD at 0 V between them."""
+    out, t0 = [], block_staircase()[-1][1]
+    for f in BLOCK_RAMPS:
+        t1 = t0 + (TRIANGLE_PERIODS + 0.25) / f
+        out.append((f, t0, t1))
+        t0 = t1 + T_HOLD
+    return out
+
+
 def enable_times() -> dict[str, float]:
-    """Start of the triangle, en falling and the end of the enable bench."""
-    t_tri = block_staircase()[-1][1]
-    t_off = t_tri + (TRIANGLE_PERIODS + 0.25) / qst_benches.F_TRIANGLE + T_HOLD
-    return {"t_tri": t_tri, "t_off": t_off, "t_stop": t_off + 2 * T_HOLD}
+    """en falling and the end of the enable bench."""
+    t_off = triangle_windows()[-1][2] + T_HOLD
+    return {"t_off": t_off, "t_stop": t_off + 2 * T_HOLD}
 
 
 def enable_stimulus() -> str:
-    """vin of the enable bench: the block's staircase, the 6.7 MHz triangle
-    (TRIANGLE_PERIODS and a quarter), then 0 V."""
-    period = 1 / qst_benches.F_TRIANGLE
-    t_tri = enable_times()["t_tri"]
+    """vin of the enable bench: the block's staircase, then each triangle, back to 0 V after it."""
+    corners = []
+    for f, t0, t1 in triangle_windows():
+        corners += [(t0 + k / (2 * f), VDD3 * (k % 2)) for k in range(2 * TRIANGLE_PERIODS + 1)]
+        corners += [(t1, VDD3 / 2), (t1 + qst_benches.EDGE, 0.0)]
     stair = qst_benches.staircase_stimulus([(t0, v) for t0, _, v in block_staircase()])
-    corners = [(t_tri + k * period / 2, VDD3 * (k % 2)) for k in range(2 * TRIANGLE_PERIODS + 1)]
-    t_end = t_tri + (TRIANGLE_PERIODS + 0.25) * period
-    corners += [(t_end, VDD3 / 2), (t_end + qst_benches.EDGE, 0.0)]
     return stair.rstrip().rstrip(")") + "".join(f" {t:.6g} {v:g}" for t, v in corners) + ")\n"
 
 
@@ -176,7 +199,7 @@ def jobs(dut: Dut) -> dict[tuple, sim.Job]:
     files = dict(dut.files)
     if dut.subckt == "blquad":
         params = dict(t_on=T_ON, t_load=T_LOAD, t_unload=T_UNLOAD, i_load=I_LOAD, t_max=T_MAX_BLOCK)
-        params.update({k: v for k, v in enable_times().items() if k != "t_tri"})
+        params.update(enable_times())
         return {("enable", 1): sim.Job(ENABLE, CORNER, dut.netlist, dut.subckt, dut.tag, params,
                                        files=dict(files, **{"stimulus.inc": enable_stimulus()}), options=dut.options)}
     out = {}
@@ -236,8 +259,7 @@ def model_dut(osdi: Path, subckt: str, overrides: dict | None = None, tag: str =
     OUT.mkdir(parents=True, exist_ok=True)
     wrapper = OUT / f"{tag}_{subckt}.spice"
     wrapper.write_text(text)
-    spiceinit = pdk.spiceinit().read_text() + f"\nosdi '{osdi.resolve()}'\n"
-    # sim writes a job's files after copying the kit's .spiceinit, so this one replaces it
+    spiceinit = pdk.spiceinit().read_text() + f"\nosdi '{osdi.resolve()}'\n"     # in place of the kit's
     return Dut(wrapper, subckt, tag, ((".spiceinit", spiceinit),))
 
 
@@ -337,10 +359,10 @@ def figures_block(waves: dict) -> dict:
     for s in ("vdd2", "vdd1"):
         fig[f"rout_{s}"] = (fig[f"on_{s}"] - _mean(t, r[s], T_UNLOAD - T_AVERAGE, T_UNLOAD)) / I_LOAD
     fig.update({f"{k}@on": v for k, v in staircase_figures(t, r["vout"], block_staircase()).items()})
-    w = t >= times["t_tri"]
-    tri = measure.triangle_figures(t[w] - times["t_tri"], r["vin"][w], r["vout"][w], 1 / qst_benches.F_TRIANGLE,
-                                   TRIANGLE_PERIODS, 1)
-    fig.update({f"{k}@on": float(v) for k, v in tri.items()})
+    for f, t0, t1 in triangle_windows():
+        w = (t >= t0) & (t <= t1)
+        tri = measure.triangle_figures(t[w] - t0, r["vin"][w], r["vout"][w], 1 / f, TRIANGLE_PERIODS, 1)
+        fig.update({f"{k}@on{f / 1e6:g}MHz": float(v) for k, v in tri.items()})
     return fig
 
 
@@ -431,18 +453,29 @@ def trip_events(t, vin, vout, vt: dict, switches: dict, c_load: float, step_edge
     return out
 
 
+def time_errors(events: list[TripEvent], vt: float, sign: float, q_trip: float, n, tw, ts, deg=0.0) -> list[float]:
+    """Weighted (model - measured) output times of one threshold's events."""
+    res = []
+    for e in events:
+        tt = trip_time(e.t_grid, sign * (e.vin - vt), n, tw, ts, q_trip, deg)
+        res.append(((tt if tt < math.inf else e.t_grid[-1]) + e.delay - e.t_meas) * e.weight)
+    return res
+
+
 def fit_trip(events: list[TripEvent], vt: float, sign: float, q_trip: float) -> tuple[float, float, float]:
     """(n, tw, ts) of one threshold: least squares of the weighted time errors."""
-    def residuals(p):
-        n, tw, ts = np.exp(p)
-        res = []
-        for e in events:
-            tt = trip_time(e.t_grid, sign * (e.vin - vt), n, tw, ts, q_trip)
-            res.append(((tt if tt < math.inf else e.t_grid[-1]) + e.delay - e.t_meas) * e.weight)
-        return res
-
-    fit = least_squares(residuals, np.log([1.0, 1e-6, 2e-9]), diff_step=1e-4)
+    fit = least_squares(lambda p: time_errors(events, vt, sign, q_trip, *np.exp(p)), np.log([1.0, 1e-6, 2e-9]),
+                        diff_step=1e-4)
     return tuple(float(v) for v in np.exp(fit.x))
+
+
+def fit_degeneration(events: list[TripEvent], vt: float, sign: float, q_trip: float, n, tw, ts) -> float:
+    """deg of one threshold with its trip dynamics (n, tw, ts) held, within +-0.9 n*UT (the
+    degenerated overdrive stays monotonic)."""
+    limit = 0.9 * n * UT
+    fit = least_squares(lambda p: time_errors(events, vt, sign, q_trip, n, tw, ts, p[0]), [0.0],
+                        bounds=([-limit], [limit]), diff_step=1e-2)
+    return float(fit.x[0])
 
 
 def extract_core(waves: dict, dq: float) -> dict[str, float]:
@@ -476,6 +509,32 @@ def extract_block_wire(fig: dict, switches: dict) -> float:
             r = switches[transition_of(frm, to)[2]]
             extra.append(t / (math.log(9) * r) - C_LOAD - switches["cout"])
     return float(max(np.median(extra), 0.0)) if extra else 0.0
+
+
+def extract_degeneration(r: dict, p: dict, dq: float) -> dict[str, float]:
+    """The rails' degeneration of each threshold (blquad.va's deg*) from the block's enable
+    bench r: its staircase's moves and the first triangle's (BLOCK_RAMPS: the second is held
+    out, for the validation), with the core's thresholds (at the
+    block's settled rails), trip dynamics, switches and the block's output capacitance held.
+    The trigger draws its transition current from the rail above into the rail below; on the
+    LDO rails this moves them by 5-10 mV in the last ~5 ns before a flip (measured: the extracted
+    core fed the block's rail waveforms played back, 6.7 MHz, trips ~13 mV later than on its
+    settled rails, all of it from the last 8 ns), which a ramp feels and a 1 V step hardly does."""
+    t = r["time"]
+    _, t_tri, t_end = triangle_windows()[0]
+    rails = settled(r)
+    span = {3: (0.0, rails["vdd1"]), 2: (rails["vdd1"], rails["vdd2"]), 1: (rails["vdd2"], rails["vout"])}
+    vt = {(k, d): lo + p[f"vt{d}{k}_a"] + p[f"vt{d}{k}_b"] * (hi - lo) for k, (lo, hi) in span.items() for d in DIRECTIONS}
+    switches = dict(p, cout=p["cout"] + p["cout_block"])
+    edges = [t0 + qst_benches.EDGE / 2 for t0, _, _ in block_staircase()]
+    events: dict = {}
+    for (t0, t1), e in (((T_IN, t_tri), edges), ((t_tri, t_end), None)):
+        w = (t >= t0) & (t < t1)
+        for key, evs in trip_events(t[w], r["vin"][w], r["vout"][w], vt, switches, C_LOAD, e).items():
+            events.setdefault(key, []).extend(evs)
+    return {f"deg{d}{k}": fit_degeneration(evs, vt[(k, d)], 1.0 if d == "r" else -1.0, 1 - dq,
+                                           p[f"n{d}{k}"], p[f"tw{d}{k}"], p[f"ts{d}{k}"])
+            for (k, d), evs in sorted(events.items())}
 
 
 def extract_block(fig: dict, dq: float) -> dict[str, float]:
@@ -576,6 +635,7 @@ def generate(waves: dict | None = None, va: Path = VA, duts=None) -> tuple[str, 
     p = extract_core(waves, dq)
     p.update(extract_block(fig, dq))
     p["cout_block"] = extract_block_wire(fig, p)
+    p.update(extract_degeneration(waves[("enable", 1)][1], p, dq))
     return write_parameters(text, p), fig
 
 
@@ -585,7 +645,7 @@ def stale(committed: str, fresh: str) -> list[str]:
     crossing times by picoseconds, which moves the fitted values by up to ~1 % (cout) and the
     thresholds by less than a millivolt; a change of the design moves them by more."""
     pa, pb = read_parameters(committed), read_parameters(fresh)
-    bad = [k for k in pb if k not in pa or abs(pa[k] - pb[k]) > (STALE_V if k.startswith("vt") else STALE_REL * abs(pb[k]))]
+    bad = [k for k in pb if k not in pa or abs(pa[k] - pb[k]) > (STALE_V if k.startswith(VOLTS) else STALE_REL * abs(pb[k]))]
     if PARAM_RE.sub(r"\1", committed) != PARAM_RE.sub(r"\1", fresh):
         bad.append("(text outside the parameter values)")
     return bad
@@ -596,10 +656,14 @@ def datasheet_section(run: str, fig) -> str:
     head = ["## Verilog-A model (`blquad/top/blquad.va`)", "",
             "Behavioural model with the block's pins: six thresholds with their span dependence, the "
             "weak-inversion trip dynamics, four levels through switch resistances, output capacitance, "
-            "enable start-up and decay, LDO rails (gain, output resistance), supply currents. Parameters "
-            "from `python -m blquad.top.vamodel generate` (characterisation of the extracted netlists, "
-            "tt 27 C); validated on the same benches: thresholds and levels within 20 mV, times, "
-            "resistances and currents within 20 %.", ""]
+            "enable start-up and decay, LDO rails (gain, output resistance), supply currents, and the "
+            "overdrive the trips lose on the block's own rails (the comparators' transition current "
+            "moves the LDO rails by 5-10 mV in the last nanoseconds before a flip: a fast ramp trips "
+            "later through the block than on ideal rails). Parameters from `python -m blquad.top.vamodel "
+            "generate` (characterisation of the extracted netlists, tt 27 C); validated on the same "
+            "benches: thresholds and levels within 20 mV, times, resistances and currents within 20 %. "
+            f"The block's triangle at {BLOCK_RAMPS[1] / 1e6:g} MHz (rows `@on{BLOCK_RAMPS[1] / 1e6:g}MHz`) "
+            "is in no fit: it shows the model at a rate it was not fitted on.", ""]
     if not REPORT.is_file():
         return "\n".join(head + ["Not validated in this build (`make views`).", ""])
     verdict, _, table_text = REPORT.read_text().partition("\n")

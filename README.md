@@ -12,11 +12,13 @@ make            # the whole flow at the CI corners (tt/27 C typical): netlists, 
                 # DRC/LVS, extraction and post-layout benches, LEF, Verilog-A model, datasheet/datasheet.md
 make test       # what CI runs: unit tests (with the planted layout faults), netlist regeneration check,
                 # planted circuit faults, layout + extraction + the short benches on the extracted
-                # netlists with the spec check (post-layout sign-off), the LEF check
+                # netlists with the spec check (post-layout sign-off), the LEF check, the Verilog-A
+                # model's validation against the extracted block
 ```
 
 `make release` runs the full form (every process corner x -40/27/125 C x rails +-5 %, 200 Monte
-Carlo samples) into run `release` and `release_extracted`.  No Debian package beyond the image is
+Carlo samples) into run `release` and `release_extracted`, and writes its report, the spec table of
+both, to `datasheet/release.txt`.  No Debian package beyond the image is
 needed.  Single steps: `make sim`, `make layout`, `make postlayout`, `make views`, `make check`.
 
 ## Using the views
@@ -24,9 +26,10 @@ needed.  Single steps: `make sim`, `make layout`, `make postlayout`, `make views
   vdd33 vdd3 vdd2 vdd1 vss`; the CDL is what LVS compares.
 - `blquad/top/blquad.lef`: the macro (pins on Metal4 at the boundary, power/ground use, obstructions).
 - `blquad/top/blquad.va`: the behavioural model (six thresholds with hysteresis, four levels, delays,
-  enable and start-up), characterised on the extracted block; its validation report is in the
-  datasheet (known gap: through the block's own LDO rails the model's rails do not droop, and the
-  middle loop's 6.7 MHz rising threshold is ~25 mV early against a 20 mV tolerance); `openvaf blquad.va`, then `osdi '/abs/blquad.osdi'` in `.spiceinit` and
+  enable and start-up, the overdrive the trips lose on the block's own LDO rails), characterised on
+  the extracted block; its validation report (thresholds and levels within 20 mV, times within
+  20 %, including a 2 MHz triangle through the block that no fit saw) is in the datasheet;
+  `openvaf blquad.va`, then `osdi '/abs/blquad.osdi'` in `.spiceinit` and
   `N1 vin vout en vdd33 vdd3 vdd2 vdd1 vss blquad_va` with `.model blquad_va blquad`.
 - `datasheet/datasheet.md`: pins, conditions, the specification table (schematic and extracted),
   plots, layout, area.

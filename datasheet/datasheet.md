@@ -55,7 +55,7 @@ Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_
 | rail_droop_2v: vdd2 droop at an output transition | V | - | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.01329 / 0.0002831 | pass | 0.0183 / 0.01855 / 0.02048 | 0.01758 / 0.0007561 | pass |
 | rail_droop_1v: vdd1 droop at an output transition | V | - | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.02136 / 0.0002971 | pass | 0.0271 / 0.03101 / 0.03546 | 0.02884 / 0.0005384 | pass |
 | startup_time: en rising to rails within 2 % and a valid output | s | - | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 6.967e-08 / 6.474e-10 | pass | 1.147e-07 / 1.287e-07 / 1.535e-07 | 1.274e-07 / 9.063e-09 | pass |
-| off_current_27c: off current, all supplies, en low, 27 C | A | - | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | - | pass | 7.695e-12 / 7.107e-11 / 9.55e-10 | - | pass |
+| off_current_27c: off current, all supplies, en low, 27 C | A | - | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | - | pass | 7.702e-12 / 7.107e-11 / 9.55e-10 | - | pass |
 | off_current_125c: off current, all supplies, en low, 125 C | A | - | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | - | pass | 9.953e-09 / - / 6.114e-08 | - | pass |
 | quiescent_current: quiescent current enabled, static input | A | - | <= 0.0005 | 0.0003131 / 0.0003674 / 0.0004572 | 0.0003624 / 9.036e-06 | pass | 0.0003127 / 0.0003666 / 0.0004557 | 0.0003756 / 1.699e-05 | pass |
 | ldo_dc_error: LDO DC output error | V | - | <= 0.01 | 0.0004461 / 0.0007545 / 0.004247 | 0.001471 / 0.001023 | pass | 0.000438 / 0.0007431 / 0.004245 | 0.001519 / 0.001204 | pass |
@@ -290,12 +290,12 @@ The block is 143.45 x 129.30 um = **18548 um2** (prBoundary); sub-cells 15383 um
 
 | cell | area (um2) | DRC (kit deck, density off) | LVS (kit deck) |
 |---|---|---|---|
-| qst | 2024 | 51.5 s, 0 markers | MATCH |
-| ldo_2v0 | 6204 | 64.0 s, 0 markers | MATCH |
-| ldo_1v0 | 6204 | 65.8 s, 0 markers | MATCH |
-| ldo_ref | 506 | 32.5 s, 0 markers | MATCH |
-| ldo_en | 444 | 35.5 s, 0 markers | MATCH |
-| blquad | 18548 | 118.4 s, 0 markers | MATCH |
+| qst | 2024 | 35.4 s, 0 markers | MATCH |
+| ldo_2v0 | 6204 | 50.2 s, 0 markers | MATCH |
+| ldo_1v0 | 6204 | 50.1 s, 0 markers | MATCH |
+| ldo_ref | 506 | 21.1 s, 0 markers | MATCH |
+| ldo_en | 444 | 24.7 s, 0 markers | MATCH |
+| blquad | 18548 | 97.3 s, 0 markers | MATCH |
 
 ![layout](layout_blquad.png)
 
@@ -303,20 +303,20 @@ The block is 143.45 x 129.30 um = **18548 um2** (prBoundary); sub-cells 15383 um
 
 Layout flattened and extracted by Magic (C on every net, a resistor network on each cell's power nets, resistors under 1 ohm merged, capacitors under 0.01 fF dropped), the same benches re-run on the extracted netlist (run `extracted`) against run `schematic`. min/typ/max over the corners both runs share; typ is tt 27 C; shift = extracted - schematic.
 
-- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.3, vin 51.2, largest internal net 17.9; extraction 1.4 s wall
-- `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 2.7 s wall
-- `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 2.9 s wall
-- `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3875.0 fF; port net C (fF): vss 2173.6, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.4, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 6.4 s wall
+- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.3, vin 51.2, largest internal net 17.9; extraction 0.9 s wall
+- `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.8 s wall
+- `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.8 s wall
+- `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3875.0 fF; port net C (fF): vss 2173.6, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.4, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 4.6 s wall
 
 | figure | unit | limit | schematic min / typ / max | extracted min / typ / max | shift typ | worst shift | added delay typ (ns) | MC mean / sd schematic | MC mean / sd extracted | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | threshold_rise_1 | V | 2.62 .. 2.72 | 2.625 / 2.647 / 2.673 | 2.625 / 2.647 / 2.673 | -1.845e-07 | -2.149e-07 | - | 2.65 / 0.003035 | 2.649 / 0.00203 | pass |
-| threshold_fall_1 | V | 2.28 .. 2.38 | 2.315 / 2.339 / 2.365 | 2.315 / 2.339 / 2.365 | -1.845e-07 | -2.149e-07 | - | 2.342 / 0.002333 | 2.342 / 0.002333 | pass |
-| threshold_rise_2 | V | 1.58 .. 1.68 | 1.621 / 1.645 / 1.673 | 1.621 / 1.645 / 1.673 | -5.452e-07 | -5.597e-07 | - | 1.649 / 0.002726 | 1.65 / 0.002333 | pass |
+| threshold_fall_1 | V | 2.28 .. 2.38 | 2.315 / 2.339 / 2.365 | 2.315 / 2.339 / 2.365 | -1.845e-07 | -7.916e-07 | - | 2.342 / 0.002333 | 2.342 / 0.002333 | pass |
+| threshold_rise_2 | V | 1.58 .. 1.68 | 1.621 / 1.645 / 1.673 | 1.621 / 1.645 / 1.673 | -5.452e-07 | -5.584e-07 | - | 1.649 / 0.002726 | 1.65 / 0.002333 | pass |
 | threshold_fall_2 | V | 1.28 .. 1.38 | 1.315 / 1.339 / 1.365 | 1.315 / 1.339 / 1.365 | -4.956e-07 | 0.002 | - | 1.342 / 0.002559 | 1.342 / 0.002224 | pass |
 | threshold_rise_3 | V | 0.59 .. 0.69 | 0.625 / 0.647 / 0.673 | 0.625 / 0.647 / 0.673 | -3.54e-07 | -0.002 | - | 0.65 / 0.002349 | 0.6503 / 0.002959 | pass |
 | threshold_fall_3 | V | 0.29 .. 0.39 | 0.325 / 0.341 / 0.389 | 0.325 / 0.341 / 0.389 | -3.471e-07 | -1.876e-06 | - | 0.3428 / 0.002441 | 0.3427 / 0.002591 | pass |
-| loop_width_1 | V | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.302 / 0.308 / 0.312 | -8.882e-16 | -7.078e-10 | - | 0.3079 / 0.002224 | 0.3072 / 0.002858 | pass |
+| loop_width_1 | V | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.302 / 0.308 / 0.312 | -4.441e-16 | 6.021e-07 | - | 0.3079 / 0.002224 | 0.3072 / 0.002858 | pass |
 | loop_width_2 | V | 0.25 .. 0.35 | 0.302 / 0.306 / 0.31 | 0.302 / 0.306 / 0.31 | -4.961e-08 | -0.002 | - | 0.3072 / 0.002858 | 0.3076 / 0.001923 | pass |
 | loop_width_3 | V | 0.25 .. 0.35 | 0.26 / 0.306 / 0.31 | 0.258 / 0.306 / 0.31 | -6.948e-09 | -0.002 | - | 0.3072 / 0.002441 | 0.3076 / 0.002647 | pass |
 | loop_ratio_2 |  | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9967 / 0.9967 / 1.075 | -1.503e-07 | -0.006581 | - | 0.9989 / 0.009807 | 1.001 / 0.008253 | pass |
@@ -334,8 +334,8 @@ Layout flattened and extracted by Magic (C on every net, a resistor network on e
 | rail_droop_2v | V | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.0183 / 0.01855 / 0.02048 | 0.004865 | 0.006867 | - | 0.01329 / 0.0002831 | 0.01758 / 0.0007561 | pass |
 | rail_droop_1v | V | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.0271 / 0.03101 / 0.03546 | 0.007103 | 0.007103 | - | 0.02136 / 0.0002971 | 0.02884 / 0.0005384 | pass |
 | startup_time | s | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 1.147e-07 / 1.287e-07 / 1.535e-07 | 5.779e-08 | 6.81e-08 | - | 6.967e-08 / 6.474e-10 | 1.274e-07 / 9.063e-09 | pass |
-| off_current_27c | A | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | 7.695e-12 / 7.107e-11 / 9.55e-10 | -5.038e-14 | 2.004e-13 | - | - | - | pass |
-| off_current_125c | A | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | 9.953e-09 / - / 6.114e-08 | - | 7.221e-12 | - | - | - | pass |
+| off_current_27c | A | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | 7.702e-12 / 7.107e-11 / 9.55e-10 | -4.901e-14 | 2.009e-13 | - | - | - | pass |
+| off_current_125c | A | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | 9.953e-09 / - / 6.114e-08 | - | 7.223e-12 | - | - | - | pass |
 | quiescent_current | A | <= 0.0005 | 0.0003131 / 0.0003674 / 0.0004572 | 0.0003127 / 0.0003666 / 0.0004557 | -8.223e-07 | -1.569e-06 | - | 0.0003624 / 9.036e-06 | 0.0003756 / 1.699e-05 | pass |
 | ldo_dc_error | V | <= 0.01 | 0.0004461 / 0.0007545 / 0.004247 | 0.000438 / 0.0007431 / 0.004245 | -1.142e-05 | -1.499e-05 | - | 0.001471 / 0.001023 | 0.001519 / 0.001204 | pass |
 | ldo_step_deviation | V | <= 0.25 | 0.2049 / 0.2171 / 0.2192 | 0.2236 / 0.241 / 0.243 | 0.02386 | 0.02335 | - | - | - | pass |
@@ -347,9 +347,9 @@ Layout flattened and extracted by Magic (C on every net, a resistor network on e
 
 ## Verilog-A model (`blquad/top/blquad.va`)
 
-Behavioural model with the block's pins: six thresholds with their span dependence, the weak-inversion trip dynamics, four levels through switch resistances, output capacitance, enable start-up and decay, LDO rails (gain, output resistance), supply currents. Parameters from `python -m blquad.top.vamodel generate` (characterisation of the extracted netlists, tt 27 C); validated on the same benches: thresholds and levels within 20 mV, times, resistances and currents within 20 %.
+Behavioural model with the block's pins: six thresholds with their span dependence, the weak-inversion trip dynamics, four levels through switch resistances, output capacitance, enable start-up and decay, LDO rails (gain, output resistance), supply currents, and the overdrive the trips lose on the block's own rails (the comparators' transition current moves the LDO rails by 5-10 mV in the last nanoseconds before a flip: a fast ramp trips later through the block than on ideal rails). Parameters from `python -m blquad.top.vamodel generate` (characterisation of the extracted netlists, tt 27 C); validated on the same benches: thresholds and levels within 20 mV, times, resistances and currents within 20 %. The block's triangle at 2 MHz (rows `@on2MHz`) is in no fit: it shows the model at a rate it was not fitted on.
 
-Last validation: **FAILING rows (extracted netlists)**.
+Last validation: **all rows pass (extracted netlists)**.
 
 ```
 figure                              transistor       model       error       limit unit  result
@@ -432,17 +432,17 @@ delay_2to3@1000fF                       2.7101      2.6857     -0.0245       0.5
 t1090_2to3@1000fF                        2.243      2.3047      0.0617       0.449 ns    pass
 off_vdd2                            1.6823e-08           0   -1.68e-08        0.02 V     pass
 off_vdd1                            1.6823e-08           0   -1.68e-08        0.02 V     pass
-off_vout                            2.6904e-16           0   -2.69e-16        0.02 V     pass
-i_vdd33_off                         6.3275e-11   6.328e-11    4.98e-15    1.27e-11 A     pass
+off_vout                            2.7025e-16           0    -2.7e-16        0.02 V     pass
+i_vdd33_off                         6.3279e-11   6.328e-11    1.14e-15    1.27e-11 A     pass
 i_vdd3_off                          7.7864e-12   7.786e-12   -4.38e-16    1.56e-12 A     pass
 on_vdd2                                 1.9938      1.9938    3.83e-05        0.02 V     pass
 t50_start_vdd2                          38.445      38.248      -0.197        7.69 ns    pass
 t98_start_vdd2                          91.345      91.609       0.264        18.3 ns    pass
-t50_stop_vdd2                           13.205       13.18     -0.0242        2.64 ns    pass
+t50_stop_vdd2                           13.204       13.18     -0.0241        2.64 ns    pass
 on_vdd1                                0.99652      0.9966    8.17e-05        0.02 V     pass
 t50_start_vdd1                          35.133      34.909      -0.224        7.03 ns    pass
 t98_start_vdd1                          91.845      92.109       0.264        18.4 ns    pass
-t50_stop_vdd1                           10.933      10.907     -0.0263        2.19 ns    pass
+t50_stop_vdd1                           10.933      10.907      -0.026        2.19 ns    pass
 on_vout                                      3           3    3.96e-05        0.02 V     pass
 t50_start_vout                          44.602      44.605     0.00343        8.92 ns    pass
 t98_start_vout                           117.9      118.11        0.21        23.6 ns    pass
@@ -454,28 +454,35 @@ rout_vdd1                              0.24284      0.2428   -4.34e-05      0.04
 level_step0@on                               3           3    3.94e-05        0.02 V     pass
 level_step1@on                          1.9936      1.9938    0.000225        0.02 V     pass
 level_step2@on                         0.99628      0.9966    0.000322        0.02 V     pass
-level_step3@on                      2.4508e-08  7.0872e-72   -2.45e-08        0.02 V     pass
+level_step3@on                      2.4508e-08  6.9793e-72   -2.45e-08        0.02 V     pass
 level_step4@on                         0.99662      0.9966   -2.25e-05        0.02 V     pass
 level_step5@on                          1.9939      1.9938    -0.00011        0.02 V     pass
 level_step6@on                               3           3    4.03e-05        0.02 V     pass
-delay_3to2@on                           4.1895      4.3632       0.174       0.838 ns    pass
-t1090_3to2@on                          0.73834     0.77978      0.0414       0.148 ns    pass
-delay_2to1@on                           3.2808       3.216     -0.0648       0.656 ns    pass
-t1090_2to1@on                          0.66791     0.63395      -0.034       0.134 ns    pass
-delay_1to0@on                           2.2492      2.2346     -0.0146        0.45 ns    pass
-t1090_1to0@on                          0.39313     0.39327    0.000141      0.0786 ns    pass
-delay_0to1@on                           4.7104      4.8926       0.182       0.942 ns    pass
+delay_3to2@on                           4.1895      4.3489       0.159       0.838 ns    pass
+t1090_3to2@on                          0.73834     0.77979      0.0415       0.148 ns    pass
+delay_2to1@on                           3.2808      3.3617      0.0809       0.656 ns    pass
+t1090_2to1@on                          0.66791     0.63391      -0.034       0.134 ns    pass
+delay_1to0@on                           2.2492      2.2737      0.0245        0.45 ns    pass
+t1090_1to0@on                          0.39313     0.39404    0.000906      0.0786 ns    pass
+delay_0to1@on                           4.7104      4.9738       0.263       0.942 ns    pass
 t1090_0to1@on                          0.48137     0.48879     0.00742      0.0963 ns    pass
-delay_1to2@on                           6.8352      7.3243       0.489        1.37 ns    pass
+delay_1to2@on                           6.8352      7.4509       0.616        1.37 ns    pass
 t1090_1to2@on                             1.22      1.2887      0.0687       0.244 ns    pass
-delay_2to3@on                           2.1876      2.1418     -0.0458       0.438 ns    pass
-t1090_2to3@on                          0.61212     0.57413      -0.038       0.122 ns    pass
-triangle_levels_reached@on                   1           1           0           0 V     pass
-dyn_threshold_rise_3@on                0.99953     0.99269    -0.00684        0.02 V     pass
-dyn_threshold_fall_3@on                0.12536     0.13859      0.0132        0.02 V     pass
-dyn_threshold_rise_2@on                 1.9514      1.9261     -0.0253        0.02 V     FAIL
-dyn_threshold_fall_2@on                 0.8548     0.86739      0.0126        0.02 V     pass
-dyn_threshold_rise_1@on                 2.9116      2.9026    -0.00897        0.02 V     pass
-dyn_threshold_fall_1@on                 1.9307      1.9392     0.00854        0.02 V     pass
+delay_2to3@on                           2.1876      2.1437     -0.0439       0.438 ns    pass
+t1090_2to3@on                          0.61212     0.57405     -0.0381       0.122 ns    pass
+triangle_levels_reached@on6.7MHz             1           1           0           0 V     pass
+dyn_threshold_rise_3@on6.7MHz          0.99953     0.99676    -0.00277        0.02 V     pass
+dyn_threshold_fall_3@on6.7MHz          0.12536     0.12562    0.000259        0.02 V     pass
+dyn_threshold_rise_2@on6.7MHz           1.9514      1.9461    -0.00532        0.02 V     pass
+dyn_threshold_fall_2@on6.7MHz           0.8548     0.86014     0.00533        0.02 V     pass
+dyn_threshold_rise_1@on6.7MHz           2.9116      2.9093    -0.00227        0.02 V     pass
+dyn_threshold_fall_1@on6.7MHz           1.9307      1.9343     0.00367        0.02 V     pass
+triangle_levels_reached@on2MHz               1           1           0           0 V     pass
+dyn_threshold_rise_3@on2MHz            0.84489     0.85163     0.00674        0.02 V     pass
+dyn_threshold_fall_3@on2MHz            0.21166     0.19947     -0.0122        0.02 V     pass
+dyn_threshold_rise_2@on2MHz             1.8205      1.8254     0.00495        0.02 V     pass
+dyn_threshold_fall_2@on2MHz              1.058      1.0526     -0.0054        0.02 V     pass
+dyn_threshold_rise_1@on2MHz             2.8114      2.8121     0.00065        0.02 V     pass
+dyn_threshold_fall_1@on2MHz             2.0732      2.0681    -0.00514        0.02 V     pass
 ```
 
