@@ -102,6 +102,21 @@ def cores() -> int:
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 2)
 
 
+# Monte Carlo samples per ngspice run at most: the slowest sample (the extracted block's
+# staircase) takes ~80 s, so a run stays well inside run()'s timeout (the release's 200 LDO
+# step samples in one run did not: 1800 s at sample ~180, measured).
+MC_PER_JOB = 10
+
+
+def mc_chunks(samples: int, seed0: int) -> list[tuple[int, int]]:
+    """A Monte Carlo over the consecutive seeds from seed0, split into ngspice runs: (first
+    seed, samples) of each, one run per core and at most MC_PER_JOB samples in a run."""
+    if samples <= 0:
+        return []
+    per = min(MC_PER_JOB, -(-samples // cores()))
+    return [(seed0 + k, min(per, samples - k)) for k in range(0, samples, per)]
+
+
 def run_all(jobs: list[Job], workers: int | None = None) -> list[Path]:
     """Run jobs in parallel on every core; a failed run raises after all have ended."""
     workers = workers or cores()

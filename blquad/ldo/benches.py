@@ -170,12 +170,11 @@ def jobs(corners, v: Variant, short: bool = True, mc: int = 0) -> list[sim.Job]:
             for b in ("static", "step", "startup"):
                 out.append(sim.Job(BENCHES / f"{b}.cir", c, sp, name, tag=v.tag, params=_params(z, c, short),
                                    options=v.options))
-        if mc:
-            c = pdk.Corner("tt", 27, mismatch=True)
-            p = dict(_params(z, c, short), mc_seed0=MC_SEED0, mc_samples=mc)
-            out.append(sim.Job(BENCHES / "static_mc.cir", c, sp, name, tag=v.tag, params=p, options=v.options))
-            if not short:
-                out.append(sim.Job(BENCHES / "step_mc.cir", c, sp, name, tag=v.tag, params=p, options=v.options))
+        c = pdk.Corner("tt", 27, mismatch=True)
+        for k, (seed0, m) in enumerate(sim.mc_chunks(mc, MC_SEED0)):
+            p = dict(_params(z, c, short), mc_seed0=seed0, mc_samples=m)
+            for b in ("static_mc",) + (() if short else ("step_mc",)):
+                out.append(sim.Job(BENCHES / f"{b}.cir", c, sp, name, tag=f"{v.tag}_{k}", params=p, options=v.options))
     return out
 
 
@@ -249,8 +248,9 @@ def run(corners=None, run: str = "schematic", short: bool = True, mc: int | None
         variant = Variant(run)      # runs of different netlists or people never share a folder
     corners = list(corners or pdk.CI_CORNERS)
     n_mc = MC_SAMPLES[short] if mc is None else mc
+    js = jobs(corners, variant, short, n_mc)
     if simulate:
-        sim.run_all(jobs(corners, variant, short, n_mc))
+        sim.run_all(js)
     for name in LDOS:
         z = variant.sizes(name)
         for c in corners:
@@ -259,12 +259,13 @@ def run(corners=None, run: str = "schematic", short: bool = True, mc: int | None
             vals.update(measure_step(_folder("step", name, c, variant.tag), p["t_hold"]))
             vals.update(measure_startup(_folder("startup", name, c, variant.tag), v_ideal, p["t_en"]))
             spec.save(run, name, "ldo", c.name, vals)
-        if n_mc:
-            c = pdk.Corner("tt", 27, mismatch=True)
-            step_dir = None if short else _folder("step_mc", name, c, variant.tag)
-            seeds = range(MC_SEED0, MC_SEED0 + n_mc)
-            for s, vals in measure_mc(_folder("static_mc", name, c, variant.tag), z.v_out, seeds, step_dir).items():
-                spec.save(run, name, "ldo_mc", f"{c.name}{s}", vals)
+        for j in js:
+            if j.subckt != name or j.bench.stem != "static_mc":
+                continue
+            step_dir = None if short else _folder("step_mc", name, j.corner, j.tag)
+            seeds = range(j.params["mc_seed0"], j.params["mc_seed0"] + j.params["mc_samples"])
+            for s, vals in measure_mc(j.folder, z.v_out, seeds, step_dir).items():
+                spec.save(run, name, "ldo_mc", f"{j.corner.name}{s}", vals)
     if plots:
         from . import plots as ldo_plots
         ldo_plots.draw(variant.tag, corners[0], T_HOLD[short])

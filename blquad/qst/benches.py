@@ -63,17 +63,10 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
             sim.Job(BENCHES / "staircase.cir", c, netlist, subckt, tag, dict(t_stop=t_stop, **params),
                     files={"stimulus.inc": staircase_stimulus(points)}),
         ) if j.bench.stem in benches_only]
-    if mc_samples:
-        chunks = max(1, min(sim.cores(), 8, mc_samples))
-        per = -(-mc_samples // chunks)
-        for i in range(chunks):
-            n = min(per, mc_samples - i * per)
-            if n <= 0:
-                break
-            out.append(sim.Job(BENCHES / "mc.cir", pdk.Corner("tt", 27, mismatch=True), netlist, subckt,
-                               f"{tag}_{i}" if tag else str(i),
-                               dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=MC_SEED + i * per, **params),
-                               options=options))
+    for i, (seed0, n) in enumerate(sim.mc_chunks(mc_samples, MC_SEED)):
+        out.append(sim.Job(BENCHES / "mc.cir", pdk.Corner("tt", 27, mismatch=True), netlist, subckt,
+                           f"{tag}_{i}" if tag else str(i),
+                           dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=seed0, **params), options=options))
     return out
 
 

@@ -308,13 +308,11 @@ MC_OUT = (1, 0, 1, 2, 3, 2)          # mc.cir's output levels (in steps) after e
 
 
 def mc_jobs(n: int, v: Variant, dut: Path) -> list[sim.Job]:
-    """The block Monte Carlo split into one chunk of consecutive seeds per core."""
+    """The block Monte Carlo split into runs of consecutive seeds (sim.mc_chunks)."""
     c = pdk.Corner("tt", 27, mismatch=True)
-    chunks = max(1, min(sim.cores(), n))
-    per = -(-n // chunks)
     return [sim.Job(BENCHES / "mc.cir", c, dut, "blquad", tag=f"{v.tag}_{k}", options=v.options,
-                    params=dict(_params(c), mc_seed0=MC_SEED0 + k * per, mc_samples=min(per, n - k * per)))
-            for k in range(chunks) if n - k * per > 0]
+                    params=dict(_params(c), mc_seed0=seed0, mc_samples=m))
+            for k, (seed0, m) in enumerate(sim.mc_chunks(n, MC_SEED0))]
 
 
 def _save_shared(run: str, c: pdk.Corner, bench: str, vals: dict) -> None:
