@@ -123,6 +123,31 @@ def netlist_listing() -> str:
     return "\n".join(lines)
 
 
+def views_section() -> str:
+    """The views a user integrates, what each holds and how to load it; the LEF's pins as the
+    committed LEF states them."""
+    from .layout import lef
+    top = ROOT / "blquad" / "top"
+    macro = lef.read_lef(top / "blquad.lef")
+    pins = [f"| {p.name} | {p.direction.lower()} | {p.use.lower()} | {r[0]} | "
+            f"{r[1]:.3f}, {r[2]:.3f} .. {r[3]:.3f}, {r[4]:.3f} |" for p in macro.pins.values() for r in p.rects[:1]]
+    return "\n".join([
+        "## Views and how to use them", "",
+        "| view | file | use |", "|---|---|---|",
+        "| schematic netlist | `blquad/top/blquad.spice` | `.include` it with the kit's hv models "
+        "(`.lib cornerMOShv.lib mos_tt`, the kit's `.spiceinit` beside the deck) and instance "
+        "`Xq vin vout en vdd33 vdd3 vdd2 vdd1 vss blquad` |",
+        "| LVS netlist | `blquad/top/blquad.cdl` | M-prefix devices, what the kit's KLayout LVS compares |",
+        "| abstract | `blquad/top/blquad.lef` | LEF 5.7 macro for placement and routing: "
+        f"{macro.size[0]:g} x {macro.size[1]:g} um, pins on Metal4 at the boundary, the rest obstruction |",
+        "| behavioural model | `blquad/top/blquad.va` | `openvaf blquad.va` gives `blquad.osdi`; `osdi "
+        "'/abs/path/blquad.osdi'` in `.spiceinit`, `N1 vin vout en vdd33 vdd3 vdd2 vdd1 vss bq` with "
+        "`.model bq blquad` (`core_only=1`: the trigger alone on ideal rails) |",
+        "| layout | `make layout` -> `build/layout/top/blquad.gds` | built, not committed |", "",
+        "LEF pins (first rectangle of each):", "",
+        "| pin | direction | use | layer | rectangle (um) |", "|---|---|---|---|---|", *pins, ""])
+
+
 def section_hooks(run: str) -> list[str]:
     """Sections other blocks contribute (each module may define datasheet_section(run))."""
     out = []
@@ -219,7 +244,7 @@ def write(run: str = "schematic") -> Path:
         "## Netlist",
         "", netlist_listing(), "",
     ]
-    parts += section_hooks(run)
+    parts += section_hooks(run) + [views_section()]
     OUT.mkdir(exist_ok=True)
     path = OUT / "datasheet.md"
     path.write_text("\n".join(parts) + "\n")

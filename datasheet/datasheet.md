@@ -486,3 +486,26 @@ dyn_threshold_rise_1@on2MHz             2.8114      2.8121     0.00065        0.
 dyn_threshold_fall_1@on2MHz             2.0732      2.0681    -0.00514        0.02 V     pass
 ```
 
+## Views and how to use them
+
+| view | file | use |
+|---|---|---|
+| schematic netlist | `blquad/top/blquad.spice` | `.include` it with the kit's hv models (`.lib cornerMOShv.lib mos_tt`, the kit's `.spiceinit` beside the deck) and instance `Xq vin vout en vdd33 vdd3 vdd2 vdd1 vss blquad` |
+| LVS netlist | `blquad/top/blquad.cdl` | M-prefix devices, what the kit's KLayout LVS compares |
+| abstract | `blquad/top/blquad.lef` | LEF 5.7 macro for placement and routing: 143.45 x 129.3 um, pins on Metal4 at the boundary, the rest obstruction |
+| behavioural model | `blquad/top/blquad.va` | `openvaf blquad.va` gives `blquad.osdi`; `osdi '/abs/path/blquad.osdi'` in `.spiceinit`, `N1 vin vout en vdd33 vdd3 vdd2 vdd1 vss bq` with `.model bq blquad` (`core_only=1`: the trigger alone on ideal rails) |
+| layout | `make layout` -> `build/layout/top/blquad.gds` | built, not committed |
+
+LEF pins (first rectangle of each):
+
+| pin | direction | use | layer | rectangle (um) |
+|---|---|---|---|---|
+| vin | input | signal | Metal4 | 0.000, 58.230 .. 17.935, 58.470 |
+| vout | output | signal | Metal4 | 0.000, 35.710 .. 5.095, 36.710 |
+| en | input | signal | Metal4 | 0.000, 12.340 .. 7.695, 12.580 |
+| vdd33 | inout | power | Metal4 | 0.000, 61.550 .. 2.120, 65.550 |
+| vdd3 | inout | power | Metal4 | 0.000, 65.790 .. 3.845, 66.790 |
+| vdd2 | inout | power | Metal4 | 128.505, 81.045 .. 143.450, 85.895 |
+| vdd1 | inout | power | Metal4 | 134.205, 43.405 .. 143.450, 48.255 |
+| vss | inout | ground | Metal4 | 142.450, 48.500 .. 143.450, 53.350 |
+
