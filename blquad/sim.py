@@ -9,6 +9,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -117,15 +118,41 @@ def mc_chunks(samples: int, seed0: int) -> list[tuple[int, int]]:
     return [(seed0 + k, min(per, samples - k)) for k in range(0, samples, per)]
 
 
+def _run_parallel(jobs: list[Job], workers: int | None) -> list:
+    """Futures of every job run in parallel on every core, once all have ended."""
+    with ThreadPoolExecutor(workers or cores()) as pool:
+        return [pool.submit(run, j) for j in jobs]
+
+
 def run_all(jobs: list[Job], workers: int | None = None) -> list[Path]:
     """Run jobs in parallel on every core; a failed run raises after all have ended."""
-    workers = workers or cores()
-    with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(run, j) for j in jobs]
+    futures = _run_parallel(jobs, workers)
     errors = [f.exception() for f in futures if f.exception()]
     if errors:
         raise SimError("\n".join(str(e) for e in errors))
     return [f.result() for f in futures]
+
+
+def run_tolerant(jobs: list[Job], workers: int | None = None) -> set[Path]:
+    """Run jobs in parallel; the folders of the runs ngspice could not finish (each reported),
+    whose figures the caller stores as unmeasured, so they fail the spec check instead of
+    stopping every other corner (a release run lost all its extracted figures to three)."""
+    failed = set()
+    for j, f in zip(jobs, _run_parallel(jobs, workers)):
+        err = f.exception()
+        if err is not None and not isinstance(err, (SimError, subprocess.TimeoutExpired)):
+            raise err
+        if err is not None:
+            print(f"run failed, its figures are unmeasured: {err}", file=sys.stderr)
+            failed.add(j.folder)
+    return failed
+
+
+def for_dc(options: str) -> str:
+    """The extra .options of a DC sweep: without KLU, which lost the operating point of the
+    extracted trigger at -40 C (sf, ss at 1.05; measured) where the default sparse solver
+    converges; KLU stays for the transients, where it is faster."""
+    return " ".join(o for o in options.split() if o.lower() != "klu")
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

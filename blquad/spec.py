@@ -75,6 +75,13 @@ def save(run: str, block: str, bench: str, corner: str, values: dict) -> Path:
     return f
 
 
+def unmeasured(block: str, bench: str | None = None) -> dict:
+    """NaN for every row of a block (or of one of its benches, the part of `bench:` after the
+    block's folder), for a run that could not finish: stored, they fail the check."""
+    return {r.id: math.nan for r in load_table()
+            if r.block == block and r.bench and (bench is None or r.bench.split("/")[-1] == bench)}
+
+
 def gather(run: str) -> dict[str, list[tuple[str, float]]]:
     """row id -> [(corner, value)] over every stored result of a run."""
     out: dict[str, list] = {}

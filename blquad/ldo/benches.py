@@ -249,22 +249,27 @@ def run(corners=None, run: str = "schematic", short: bool = True, mc: int | None
     corners = list(corners or pdk.CI_CORNERS)
     n_mc = MC_SAMPLES[short] if mc is None else mc
     js = jobs(corners, variant, short, n_mc)
-    if simulate:
-        sim.run_all(js)
+    failed = sim.run_tolerant(js) if simulate else set()
     for name in LDOS:
         z = variant.sizes(name)
         for c in corners:
             v_ideal, p = z.v_out * c.supply, _params(z, c, short)
-            vals = measure_static(_folder("static", name, c, variant.tag), v_ideal)
-            vals.update(measure_step(_folder("step", name, c, variant.tag), p["t_hold"]))
-            vals.update(measure_startup(_folder("startup", name, c, variant.tag), v_ideal, p["t_en"]))
+            folders = {b: _folder(b, name, c, variant.tag) for b in ("static", "step", "startup")}
+            if failed & set(folders.values()):
+                spec.save(run, name, "ldo", c.name, spec.unmeasured("ldo"))
+                continue
+            vals = measure_static(folders["static"], v_ideal)
+            vals.update(measure_step(folders["step"], p["t_hold"]))
+            vals.update(measure_startup(folders["startup"], v_ideal, p["t_en"]))
             spec.save(run, name, "ldo", c.name, vals)
         for j in js:
             if j.subckt != name or j.bench.stem != "static_mc":
                 continue
             step_dir = None if short else _folder("step_mc", name, j.corner, j.tag)
             seeds = range(j.params["mc_seed0"], j.params["mc_seed0"] + j.params["mc_samples"])
-            for s, vals in measure_mc(j.folder, z.v_out, seeds, step_dir).items():
+            measured = ({s: spec.unmeasured("ldo") for s in seeds} if {j.folder, step_dir} & failed
+                        else measure_mc(j.folder, z.v_out, seeds, step_dir))
+            for s, vals in measured.items():
                 spec.save(run, name, "ldo_mc", f"{j.corner.name}{s}", vals)
     if plots:
         from . import plots as ldo_plots

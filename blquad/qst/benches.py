@@ -56,7 +56,7 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
     t_stop = points[-1][0] + hold
     out = []
     for c in corners:
-        out += [replace(j, options=options) for j in (
+        out += [replace(j, options=sim.for_dc(options) if j.bench.stem == "dc" else options) for j in (
             sim.Job(BENCHES / "dc.cir", c, netlist, subckt, tag, dict(dc_step=DC_STEP, **params)),
             sim.Job(BENCHES / "triangle.cir", c, netlist, subckt, tag,
                     dict(f_tri=F_TRIANGLE, n_periods=2 if short else 4, **params)),
@@ -66,7 +66,8 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
     for i, (seed0, n) in enumerate(sim.mc_chunks(mc_samples, MC_SEED)):
         out.append(sim.Job(BENCHES / "mc.cir", pdk.Corner("tt", 27, mismatch=True), netlist, subckt,
                            f"{tag}_{i}" if tag else str(i),
-                           dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=seed0, **params), options=options))
+                           dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=seed0, **params),
+                           options=sim.for_dc(options)))
     return out
 
 
@@ -96,6 +97,15 @@ def measure_job(job: sim.Job, folder: Path) -> list[tuple[str, dict]]:
     raise ValueError(f"no measurement for bench {bench}")
 
 
+def unmeasured_job(job: sim.Job) -> list[tuple[str, dict]]:
+    """The figures of a run that did not finish: NaN for each of its rows (each sample of a
+    Monte Carlo run: they come from the DC sweep)."""
+    if job.bench.stem == "mc":
+        seeds = range(job.params["mc_seed0"], job.params["mc_seed0"] + job.params["mc_runs"])
+        return [(f"{job.corner.name}{s}", spec.unmeasured("qst", "dc")) for s in seeds]
+    return [(job.corner.name, spec.unmeasured("qst", job.bench.stem))]
+
+
 def run(corners=None, run_name: str = "schematic", netlist: Path = NETLIST, subckt: str = "qst",
         short: bool = True, mc_samples: int | None = None, tag: str = "",
         benches_only=ALL_BENCHES, options: str = "") -> list[tuple[str, str, dict]]:
@@ -105,10 +115,10 @@ def run(corners=None, run_name: str = "schematic", netlist: Path = NETLIST, subc
     mc_samples = (30 if short else 200) if mc_samples is None else mc_samples
     js = jobs(corners, netlist, subckt, tag or run_name, short, mc_samples, benches_only=benches_only,
               options=options)
-    folders = sim.run_all(js)
+    failed = sim.run_tolerant(js)
     results = []
-    for job, folder in zip(js, folders):
-        for corner, fig in measure_job(job, folder):
+    for job in js:
+        for corner, fig in (unmeasured_job(job) if job.folder in failed else measure_job(job, job.folder)):
             spec.save(run_name, "qst", job.bench.stem, corner, fig)
             results.append((job.bench.stem, corner, fig))
     return results

@@ -243,7 +243,7 @@ def dc_on_rails_job(c: pdk.Corner, v: "Variant", dut: Path) -> sim.Job:
     their settled outputs stand for them."""
     rails = settled_rails(c, v.tag)
     return sim.Job(qst_benches.BENCHES / "dc.cir", c, v.qst_netlist or dut, "qst", tag=f"{v.tag}_on_ldo_rails",
-                   options=v.options,
+                   options=sim.for_dc(v.options),
                    params={"dc_step": qst_benches.DC_STEP, "vdd2_rail": rails["vdd2"], "vdd1_rail": rails["vdd1"]})
 
 
@@ -256,14 +256,10 @@ DROOP = ("rail_droop_2v", "rail_droop_1v")
 
 
 def _run_tolerant(js: list[sim.Job]) -> set:
-    """Run every job; a run that ngspice cannot finish (e.g. a faulted, oscillating block) is
-    recorded, so its figures come out NaN and fail the check instead of stopping the others."""
-    try:
-        sim.run_all(js)
-        return set()
-    except sim.SimError as e:
-        text = str(e)
-        return {(j.bench.stem, j.corner.name) for j in js if str(j.folder) in text}
+    """(bench, corner) of the runs ngspice could not finish (e.g. a faulted, oscillating
+    block): their figures come out NaN and fail the check instead of stopping the others."""
+    failed = sim.run_tolerant(js)
+    return {(j.bench.stem, j.corner.name) for j in js if j.folder in failed}
 
 
 def _worst(*xs: float) -> float:

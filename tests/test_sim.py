@@ -1,0 +1,52 @@
+"""The bench runner (blquad/sim.py): Monte Carlo split into runs, a run that ngspice cannot
+finish recorded without stopping the others, the DC sweeps' solver options."""
+import math
+
+import pytest
+
+from blquad import pdk, sim, spec
+
+GOOD = """* divider
+.include corner.inc
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+write op.raw v(b)
+quit
+.endc
+.end
+"""
+BROKEN = GOOD.replace("R2 b 0 1k", "X2 b 0 no_such_subcircuit")
+
+
+def test_monte_carlo_chunks_cover_every_seed_once_in_short_runs():
+    for n in (1, 5, 30, 200):
+        chunks = sim.mc_chunks(n, 1000)
+        seeds = [s for s0, m in chunks for s in range(s0, s0 + m)]
+        assert seeds == list(range(1000, 1000 + n))
+        assert all(0 < m <= sim.MC_PER_JOB for _, m in chunks)
+    assert sim.mc_chunks(0, 1) == []
+
+
+def test_a_run_that_fails_is_recorded_and_the_others_finish(tmp_path):
+    benches = {}
+    for name, text in (("good", GOOD), ("broken", BROKEN)):
+        benches[name] = tmp_path / f"{name}.cir"
+        benches[name].write_text(text)
+    jobs = {name: sim.Job(path, pdk.Corner(), None, "test_sim", tag="tolerant") for name, path in benches.items()}
+    failed = sim.run_tolerant(list(jobs.values()))
+    assert failed == {jobs["broken"].folder}
+    assert sim.read_raw(jobs["good"].folder / "op.raw")["b"][0] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_unmeasured_rows_fail_the_check():
+    nan = spec.unmeasured("qst", "dc")
+    assert "threshold_rise_2" in nan and all(math.isnan(v) for v in nan.values())
+    row = next(r for r in spec.load_table() if r.id == "threshold_rise_2")
+    assert spec.judge(row, [("tt_27C", 1.65), ("sf_m40C", nan["threshold_rise_2"])]).ok is False
+
+
+def test_dc_sweeps_run_without_klu():
+    assert sim.for_dc("klu") == "" and sim.for_dc("klu method=gear") == "method=gear"
