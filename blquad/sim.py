@@ -148,13 +148,6 @@ def run_tolerant(jobs: list[Job], workers: int | None = None) -> set[Path]:
     return failed
 
 
-def for_dc(options: str) -> str:
-    """The extra .options of a DC sweep: without KLU, which lost the operating point of the
-    extracted trigger at -40 C (sf, ss at 1.05; measured) where the default sparse solver
-    converges; KLU stays for the transients, where it is faster."""
-    return " ".join(o for o in options.split() if o.lower() != "klu")
-
-
 def read_raw(path: Path) -> dict[str, np.ndarray]:
     """All vectors of an ngspice raw file, by lower-case name (v(x) -> 'x' as well)."""
     from spicelib import RawRead

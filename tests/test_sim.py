@@ -1,5 +1,5 @@
 """The bench runner (blquad/sim.py): Monte Carlo split into runs, a run that ngspice cannot
-finish recorded without stopping the others, the DC sweeps' solver options."""
+finish recorded without stopping the others."""
 import math
 
 import pytest
@@ -47,6 +47,3 @@ def test_unmeasured_rows_fail_the_check():
     row = next(r for r in spec.load_table() if r.id == "threshold_rise_2")
     assert spec.judge(row, [("tt_27C", 1.65), ("sf_m40C", nan["threshold_rise_2"])]).ok is False
 
-
-def test_dc_sweeps_run_without_klu():
-    assert sim.for_dc("klu") == "" and sim.for_dc("klu method=gear") == "method=gear"

@@ -56,7 +56,7 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
     t_stop = points[-1][0] + hold
     out = []
     for c in corners:
-        out += [replace(j, options=sim.for_dc(options) if j.bench.stem == "dc" else options) for j in (
+        out += [replace(j, options=options) for j in (
             sim.Job(BENCHES / "dc.cir", c, netlist, subckt, tag, dict(dc_step=DC_STEP, **params)),
             sim.Job(BENCHES / "triangle.cir", c, netlist, subckt, tag,
                     dict(f_tri=F_TRIANGLE, n_periods=2 if short else 4, **params)),
@@ -66,8 +66,7 @@ def jobs(corners, netlist: Path = NETLIST, subckt: str = "qst", tag: str = "", s
     for i, (seed0, n) in enumerate(sim.mc_chunks(mc_samples, MC_SEED)):
         out.append(sim.Job(BENCHES / "mc.cir", pdk.Corner("tt", 27, mismatch=True), netlist, subckt,
                            f"{tag}_{i}" if tag else str(i),
-                           dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=seed0, **params),
-                           options=sim.for_dc(options)))
+                           dict(dc_step=DC_STEP * 2, mc_runs=n, mc_seed0=seed0, **params), options=options))
     return out
 
 

@@ -243,7 +243,7 @@ def dc_on_rails_job(c: pdk.Corner, v: "Variant", dut: Path) -> sim.Job:
     their settled outputs stand for them."""
     rails = settled_rails(c, v.tag)
     return sim.Job(qst_benches.BENCHES / "dc.cir", c, v.qst_netlist or dut, "qst", tag=f"{v.tag}_on_ldo_rails",
-                   options=sim.for_dc(v.options),
+                   options=v.options,
                    params={"dc_step": qst_benches.DC_STEP, "vdd2_rail": rails["vdd2"], "vdd1_rail": rails["vdd1"]})
 
 
