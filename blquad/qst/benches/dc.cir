@@ -5,10 +5,6 @@
 * than 50 iterations; a failed point falls back to gmin stepping, which starts from scratch
 * and can land on the other branch of a bistable comparator (measured: ss/-40 C, the top
 * loop's rising threshold at 2.34 V instead of 2.65 V, a loop of 2 mV).
-* rshunt 1e14 (10 fS from every node to ground, 1/100 of the default gmin): without it the
-* extracted trigger's operating point was lost at five -40 C release corners with KLU or the
-* sparse solver alike; with it every one converged, thresholds within one 2 mV step of the
-* runs that had converged without it (measured).
 .include corner.inc
 .include dut.inc
 Vdd3 vdd3 0 {vdd3_rail}
@@ -17,7 +13,7 @@ Vdd1 vdd1 0 {vdd1_rail}
 Vss  vss  0 0
 Vin  vin  0 0
 Cload vout 0 100f
-.options method=gear gmin=1e-15 abstol=1e-15 itl2=500 rshunt=1e14
+.options method=gear gmin=1e-15 abstol=1e-15 itl2=500
 .control
 dc Vin 0 $&vdd3_rail $&dc_step
 write dc_up.raw v(vin) v(vout) i(Vdd3) i(Vdd2) i(Vdd1)

@@ -8,8 +8,8 @@ Vdd1 vdd1 0 {vdd1_rail}
 Vss  vss  0 0
 Vin  vin  0 0
 Cload vout 0 100f
-* itl2 500, rshunt: see dc.cir (a failed Newton point must not fall back to gmin stepping)
-.options method=gear gmin=1e-15 abstol=1e-15 itl2=500 rshunt=1e14
+* itl2 500: see dc.cir (a failed Newton point must not fall back to gmin stepping)
+.options method=gear gmin=1e-15 abstol=1e-15 itl2=500
 .control
 let down_step = -dc_step
 let run = 0
