@@ -70,6 +70,37 @@ def spec_table(verdicts: list[spec.Verdict], extracted: list[spec.Verdict] | Non
     return "\n".join(rows) + ("\n\nRevised limits (once, at the first milestone, from hand analysis):\n\n" + "\n".join(notes) if notes else "")
 
 
+RELEASE_REPORT = OUT / "release.txt"
+
+
+def coverage_note(run: str, verdicts: list[spec.Verdict]) -> str:
+    """Which corners the table below measured, and what the committed full-form report says of
+    the rest: the operating conditions above are the release set, not all of them are met."""
+    corners = sorted({c.removesuffix("@blquad") for v in verdicts for c, _ in v.corners})
+    text = (f"**Coverage.** The table below measured run `{run}` at {len(corners)} corners "
+            f"({', '.join(corners)}).")
+    if not RELEASE_REPORT.exists():
+        return text + " The full form (`make release`) has not been run."
+    failing = [ln.split()[0] for ln in RELEASE_REPORT.read_text().splitlines() if ln.rstrip().endswith("FAIL")
+               or "  FAIL  " in ln]
+    counts = [ln for ln in RELEASE_REPORT.read_text().splitlines() if ln.endswith("row(s) failing")]
+    return (text + f" The full form over the operating conditions above (`make release`, report "
+            f"`datasheet/release.txt`) says: {'; '.join(counts) or 'no failing row'}"
+            f"{' (schematic, extracted)' if len(counts) == 2 else ''}; failing there: "
+            f"{', '.join(sorted(set(failing))) or 'none'}. Those corners are not met.")
+
+
+def levels_reached_text(run: str, verdicts: list[spec.Verdict]) -> str:
+    """What the triangle bench measured of the four levels, per corner of this run."""
+    v = next((v for v in verdicts if v.row.id == "triangle_levels_reached"), None)
+    if v is None or not v.corners:
+        return "The triangle bench did not run."
+    missed = [c for c, x in v.corners if x != 1]
+    return (f"All four levels were reached on every half-period at {len(v.corners) - len(missed)} of "
+            f"{len(v.corners)} corners of run `{run}`" + (f"; missed at {', '.join(missed)}." if missed else ".")
+            + " The 6.7 MHz thresholds carry revised (widened) limits, marked (rev.) in the table.")
+
+
 def plot_transfer(run: str) -> str:
     d = _run_folder("dc", "tt_27C", run)
     if not (d / "dc_up.raw").exists():
@@ -202,6 +233,7 @@ def write(run: str = "schematic") -> Path:
         "as stated in its section; MC rows are judged at mean +- 3 sigma unless marked per sample. "
         "At a supply scale s != 1 thresholds and levels are divided by s (they are set by the rails). "
         "The table's min/max cover every corner of the run; typ is tt 27 C.",
+        "", coverage_note(run, verdicts),
         "",
         "## Specification",
         "",
@@ -230,14 +262,10 @@ def write(run: str = "schematic") -> Path:
         "**Bulks.** NMOS bulks sit in isolated p-wells (nBuLay under an n-well ring) at each span's low rail, "
         "PMOS n-wells at its high rail. Measured with the same sizes and every NMOS bulk on the substrate:",
         "", report.bulk_study(), "",
-        "Substrate bulks move the upper loops by 75-150 mV (body effect), out of the +-50 mV window; the "
-        "isolated wells cost area (about 3 um of ring per side per well) and are worth it.",
-        "",
         "**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak "
         "inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the "
-        "input travels 0.2-0.6 V past the DC threshold before the output moves (hand analysis below). "
-        "All four levels are still reached on every half-period at every corner; the dynamic-threshold "
-        "limits were revised once, from that analysis (see the table's notes).",
+        "input travels past the DC threshold before the output moves (hand analysis below; the "
+        f"measured 6.7 MHz thresholds are in the table). {levels_reached_text(run, verdicts)}",
         "",
         "## Hand analysis against simulation",
         "", report.sizing_report(run), "",

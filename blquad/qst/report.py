@@ -71,4 +71,10 @@ def bulk_study(corners=("tt", "ss_m40C", "ff_125C"), mc_samples: int = 10) -> st
             import numpy as np
             sd = max(np.nanstd([f[f"threshold_{d}_{k}"] for f in mc], ddof=1) for k in (1, 2, 3) for d in ("rise", "fall"))
             lines.append(f"| {name} | MC {len(mc)} samples: worst threshold sigma | {1e3 * sd:.1f} mV | | | | | |")
+    design, study = ({c: f for _, c, f in res if "_mc" not in c} for res in rows.values())
+    moves = [abs(study[c][f"threshold_{d}_{k}"] - design[c][f"threshold_{d}_{k}"])
+             for c in design if c in study for k in (1, 2) for d in ("rise", "fall")]
+    lines += ["", f"Substrate bulks move the upper loops' thresholds by {1e3 * min(moves):.0f}-"
+                  f"{1e3 * max(moves):.0f} mV (body effect), against a +-50 mV window; the isolated wells "
+                  "cost area (about 3 um of ring per side per well)."]
     return "\n".join(lines) + "\n"

@@ -27,6 +27,8 @@ IHP SG13G2, thick-oxide devices only (sg13_hv_nmos / sg13_hv_pmos). Inverting fo
 
 Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_27C, fs_27C; release: every process (tt ss ff sf fs) x -40/27/125 C x rails 0.95/1.00/1.05. Monte Carlo: `mos_tt_mismatch`, fixed seeds; trigger and LDOs 30 samples (CI) / 200 (release), the block as stated in its section; MC rows are judged at mean +- 3 sigma unless marked per sample. At a supply scale s != 1 thresholds and levels are divided by s (they are set by the rails). The table's min/max cover every corner of the run; typ is tt 27 C.
 
+**Coverage.** The table below measured run `schematic` at 11 corners (ff_125C, ff_27C, fs_125C, fs_27C, sf_125C, sf_27C, ss_125C, ss_27C, ss_m40C, tt_125C, tt_27C). The full form over the operating conditions above (`make release`, report `datasheet/release.txt`) says: 20 row(s) failing; 21 row(s) failing (schematic, extracted); failing there: dyn_threshold_fall_1, dyn_threshold_fall_2, dyn_threshold_fall_3, dyn_threshold_rise_1, dyn_threshold_rise_2, dyn_threshold_rise_3, ldo_step_deviation, level_error_0, loop_ratio_2, loop_width_1, loop_width_2, loop_width_3, off_current_27c, quiescent_current, startup_time, threshold_fall_1, threshold_fall_2, threshold_fall_3, threshold_rise_1, threshold_rise_2, threshold_rise_3, triangle_levels_reached. Those corners are not met.
+
 ## Specification
 
 | figure | unit | brief (reference) | limit | schematic min / typ / max | MC mean / sigma | result | extracted min / typ / max | extracted MC mean / sigma | extracted result |
@@ -53,9 +55,9 @@ Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_
 | level_error_1: output level 1 V, error 50 ns after a step | V | - | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 0.004916 / 0.003255 | pass | 6.141e-07 / 0.006739 / 0.007341 | 0.006202 / 0.002139 | pass |
 | level_error_0: output level 0 V, error 50 ns after a step | V | - | <= 0.02 | 2.6e-12 / 1.96e-08 / 2.766e-06 | 2.009e-08 / 8.214e-10 | pass | 2.877e-08 / 1.483e-07 / 7.164e-06 | 1.589e-07 / 1.11e-08 | pass |
 | rail_droop_2v: vdd2 droop at an output transition | V | - | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.01329 / 0.0002831 | pass | 0.0183 / 0.01855 / 0.02048 | 0.01758 / 0.0007561 | pass |
-| rail_droop_1v: vdd1 droop at an output transition | V | - | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.02136 / 0.0002971 | pass | 0.0271 / 0.03101 / 0.03546 | 0.02884 / 0.0005384 | pass |
+| rail_droop_1v: vdd1 droop at an output transition | V | - | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.02136 / 0.0002971 | pass | 0.0271 / 0.03101 / 0.03546 | 0.02884 / 0.0005383 | pass |
 | startup_time: en rising to rails within 2 % and a valid output | s | - | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 6.967e-08 / 6.474e-10 | pass | 1.147e-07 / 1.287e-07 / 1.535e-07 | 1.274e-07 / 9.063e-09 | pass |
-| off_current_27c: off current, all supplies, en low, 27 C | A | - | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | - | pass | 7.702e-12 / 7.107e-11 / 9.55e-10 | - | pass |
+| off_current_27c: off current, all supplies, en low, 27 C | A | - | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | - | pass | 7.684e-12 / 7.107e-11 / 9.55e-10 | - | pass |
 | off_current_125c: off current, all supplies, en low, 125 C | A | - | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | - | pass | 9.953e-09 / - / 6.114e-08 | - | pass |
 | quiescent_current: quiescent current enabled, static input | A | - | <= 0.0005 | 0.0003131 / 0.0003674 / 0.0004572 | 0.0003624 / 9.036e-06 | pass | 0.0003127 / 0.0003666 / 0.0004557 | 0.0003756 / 1.699e-05 | pass |
 | ldo_dc_error: LDO DC output error | V | - | <= 0.01 | 0.0004461 / 0.0007545 / 0.004247 | 0.001471 / 0.001023 | pass | 0.000438 / 0.0007431 / 0.004245 | 0.001519 / 0.001204 | pass |
@@ -104,10 +106,10 @@ Revised limits (once, at the first milestone, from hand analysis):
 | substrate bulks (study) | ff_125C | 2.781 | 2.495 | 1.727 | 1.435 | 0.647 | 0.387 |
 | substrate bulks (study) | MC 10 samples: worst threshold sigma | 3.2 mV | | | | | |
 
+Substrate bulks move the upper loops' thresholds by 74-150 mV (body effect), against a +-50 mV window; the isolated wells cost area (about 3 um of ring per side per well).
 
-Substrate bulks move the upper loops by 75-150 mV (body effect), out of the +-50 mV window; the isolated wells cost area (about 3 um of ring per side per well) and are worth it.
 
-**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the input travels 0.2-0.6 V past the DC threshold before the output moves (hand analysis below). All four levels are still reached on every half-period at every corner; the dynamic-threshold limits were revised once, from that analysis (see the table's notes).
+**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the input travels past the DC threshold before the output moves (hand analysis below; the measured 6.7 MHz thresholds are in the table). All four levels were reached on every half-period at 10 of 10 corners of run `schematic`. The 6.7 MHz thresholds carry revised (widened) limits, marked (rev.) in the table.
 
 ## Hand analysis against simulation
 
@@ -290,12 +292,12 @@ The block is 143.45 x 129.30 um = **18548 um2** (prBoundary); sub-cells 15383 um
 
 | cell | area (um2) | DRC (kit deck, density off) | LVS (kit deck) |
 |---|---|---|---|
-| qst | 2024 | 35.4 s, 0 markers | MATCH |
-| ldo_2v0 | 6204 | 50.2 s, 0 markers | MATCH |
-| ldo_1v0 | 6204 | 50.1 s, 0 markers | MATCH |
-| ldo_ref | 506 | 21.1 s, 0 markers | MATCH |
-| ldo_en | 444 | 24.7 s, 0 markers | MATCH |
-| blquad | 18548 | 97.3 s, 0 markers | MATCH |
+| qst | 2024 | 26.3 s, 0 markers | MATCH |
+| ldo_2v0 | 6204 | 38.8 s, 0 markers | MATCH |
+| ldo_1v0 | 6204 | 39.5 s, 0 markers | MATCH |
+| ldo_ref | 506 | 17.7 s, 0 markers | MATCH |
+| ldo_en | 444 | 20.8 s, 0 markers | MATCH |
+| blquad | 18548 | 83.0 s, 0 markers | MATCH |
 
 ![layout](layout_blquad.png)
 
@@ -303,23 +305,23 @@ The block is 143.45 x 129.30 um = **18548 um2** (prBoundary); sub-cells 15383 um
 
 Layout flattened and extracted by Magic (C on every net, a resistor network on each cell's power nets, resistors under 1 ohm merged, capacitors under 0.01 fF dropped), the same benches re-run on the extracted netlist (run `extracted`) against run `schematic`. min/typ/max over the corners both runs share; typ is tt 27 C; shift = extracted - schematic.
 
-- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.3, vin 51.2, largest internal net 17.9; extraction 0.9 s wall
-- `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.8 s wall
-- `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.8 s wall
-- `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3875.0 fF; port net C (fF): vss 2173.6, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.4, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 4.6 s wall
+- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.3, vin 51.2, largest internal net 17.9; extraction 0.8 s wall
+- `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.5 s wall
+- `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.4 s wall
+- `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3875.0 fF; port net C (fF): vss 2173.6, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.4, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 3.9 s wall
 
 | figure | unit | limit | schematic min / typ / max | extracted min / typ / max | shift typ | worst shift | added delay typ (ns) | MC mean / sd schematic | MC mean / sd extracted | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | threshold_rise_1 | V | 2.62 .. 2.72 | 2.625 / 2.647 / 2.673 | 2.625 / 2.647 / 2.673 | -1.845e-07 | -2.149e-07 | - | 2.65 / 0.003035 | 2.649 / 0.00203 | pass |
-| threshold_fall_1 | V | 2.28 .. 2.38 | 2.315 / 2.339 / 2.365 | 2.315 / 2.339 / 2.365 | -1.845e-07 | -7.916e-07 | - | 2.342 / 0.002333 | 2.342 / 0.002333 | pass |
-| threshold_rise_2 | V | 1.58 .. 1.68 | 1.621 / 1.645 / 1.673 | 1.621 / 1.645 / 1.673 | -5.452e-07 | -5.584e-07 | - | 1.649 / 0.002726 | 1.65 / 0.002333 | pass |
+| threshold_fall_1 | V | 2.28 .. 2.38 | 2.315 / 2.339 / 2.365 | 2.315 / 2.339 / 2.365 | -1.845e-07 | -2.149e-07 | - | 2.342 / 0.002333 | 2.342 / 0.002333 | pass |
+| threshold_rise_2 | V | 1.58 .. 1.68 | 1.621 / 1.645 / 1.673 | 1.621 / 1.645 / 1.673 | -6.286e-07 | -6.286e-07 | - | 1.649 / 0.002726 | 1.65 / 0.002333 | pass |
 | threshold_fall_2 | V | 1.28 .. 1.38 | 1.315 / 1.339 / 1.365 | 1.315 / 1.339 / 1.365 | -4.956e-07 | 0.002 | - | 1.342 / 0.002559 | 1.342 / 0.002224 | pass |
 | threshold_rise_3 | V | 0.59 .. 0.69 | 0.625 / 0.647 / 0.673 | 0.625 / 0.647 / 0.673 | -3.54e-07 | -0.002 | - | 0.65 / 0.002349 | 0.6503 / 0.002959 | pass |
 | threshold_fall_3 | V | 0.29 .. 0.39 | 0.325 / 0.341 / 0.389 | 0.325 / 0.341 / 0.389 | -3.471e-07 | -1.876e-06 | - | 0.3428 / 0.002441 | 0.3427 / 0.002591 | pass |
-| loop_width_1 | V | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.302 / 0.308 / 0.312 | -4.441e-16 | 6.021e-07 | - | 0.3079 / 0.002224 | 0.3072 / 0.002858 | pass |
-| loop_width_2 | V | 0.25 .. 0.35 | 0.302 / 0.306 / 0.31 | 0.302 / 0.306 / 0.31 | -4.961e-08 | -0.002 | - | 0.3072 / 0.002858 | 0.3076 / 0.001923 | pass |
+| loop_width_1 | V | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.302 / 0.308 / 0.312 | -8.882e-16 | 7.396e-09 | - | 0.3079 / 0.002224 | 0.3072 / 0.002858 | pass |
+| loop_width_2 | V | 0.25 .. 0.35 | 0.302 / 0.306 / 0.31 | 0.302 / 0.306 / 0.31 | -1.33e-07 | -0.002 | - | 0.3072 / 0.002858 | 0.3076 / 0.001923 | pass |
 | loop_width_3 | V | 0.25 .. 0.35 | 0.26 / 0.306 / 0.31 | 0.258 / 0.306 / 0.31 | -6.948e-09 | -0.002 | - | 0.3072 / 0.002441 | 0.3076 / 0.002647 | pass |
-| loop_ratio_2 |  | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9967 / 0.9967 / 1.075 | -1.503e-07 | -0.006581 | - | 0.9989 / 0.009807 | 1.001 / 0.008253 | pass |
+| loop_ratio_2 |  | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9967 / 0.9967 / 1.075 | -4.221e-07 | -0.006581 | - | 0.9989 / 0.009807 | 1.001 / 0.008253 | pass |
 | triangle_levels_reached |  | 1 .. 1 | 1 / 1 / 1 | 1 / 1 / 1 | 0 | 0 | - | - | - | pass |
 | dyn_threshold_rise_1 | V | 2.52 .. 3.17 | 2.808 / 2.866 / 2.97 | 2.842 / 2.915 / 3.044 | 0.04884 | 0.07397 | 1.215 | - | - | pass |
 | dyn_threshold_fall_1 | V | 1.7 .. 2.48 | 1.938 / 1.98 / 2.043 | 1.89 / 1.928 / 1.983 | -0.05262 | -0.06288 | 1.309 | - | - | pass |
@@ -332,10 +334,10 @@ Layout flattened and extracted by Magic (C on every net, a resistor network on e
 | level_error_1 | V | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 6.141e-07 / 0.006739 / 0.007341 | 0.002363 | 0.002476 | - | 0.004916 / 0.003255 | 0.006202 / 0.002139 | pass |
 | level_error_0 | V | <= 0.02 | 2.6e-12 / 1.96e-08 / 2.766e-06 | 2.877e-08 / 1.483e-07 / 7.164e-06 | 1.288e-07 | 6.38e-06 | - | 2.009e-08 / 8.214e-10 | 1.589e-07 / 1.11e-08 | pass |
 | rail_droop_2v | V | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.0183 / 0.01855 / 0.02048 | 0.004865 | 0.006867 | - | 0.01329 / 0.0002831 | 0.01758 / 0.0007561 | pass |
-| rail_droop_1v | V | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.0271 / 0.03101 / 0.03546 | 0.007103 | 0.007103 | - | 0.02136 / 0.0002971 | 0.02884 / 0.0005384 | pass |
+| rail_droop_1v | V | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.0271 / 0.03101 / 0.03546 | 0.007103 | 0.007103 | - | 0.02136 / 0.0002971 | 0.02884 / 0.0005383 | pass |
 | startup_time | s | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 1.147e-07 / 1.287e-07 / 1.535e-07 | 5.779e-08 | 6.81e-08 | - | 6.967e-08 / 6.474e-10 | 1.274e-07 / 9.063e-09 | pass |
-| off_current_27c | A | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | 7.702e-12 / 7.107e-11 / 9.55e-10 | -4.901e-14 | 2.009e-13 | - | - | - | pass |
-| off_current_125c | A | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | 9.953e-09 / - / 6.114e-08 | - | 7.223e-12 | - | - | - | pass |
+| off_current_27c | A | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | 7.684e-12 / 7.107e-11 / 9.55e-10 | -5.093e-14 | 2.121e-13 | - | - | - | pass |
+| off_current_125c | A | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | 9.953e-09 / - / 6.114e-08 | - | 7.228e-12 | - | - | - | pass |
 | quiescent_current | A | <= 0.0005 | 0.0003131 / 0.0003674 / 0.0004572 | 0.0003127 / 0.0003666 / 0.0004557 | -8.223e-07 | -1.569e-06 | - | 0.0003624 / 9.036e-06 | 0.0003756 / 1.699e-05 | pass |
 | ldo_dc_error | V | <= 0.01 | 0.0004461 / 0.0007545 / 0.004247 | 0.000438 / 0.0007431 / 0.004245 | -1.142e-05 | -1.499e-05 | - | 0.001471 / 0.001023 | 0.001519 / 0.001204 | pass |
 | ldo_step_deviation | V | <= 0.25 | 0.2049 / 0.2171 / 0.2192 | 0.2236 / 0.241 / 0.243 | 0.02386 | 0.02335 | - | - | - | pass |
@@ -432,8 +434,8 @@ delay_2to3@1000fF                       2.7101      2.6857     -0.0245       0.5
 t1090_2to3@1000fF                        2.243      2.3047      0.0617       0.449 ns    pass
 off_vdd2                            1.6823e-08           0   -1.68e-08        0.02 V     pass
 off_vdd1                            1.6823e-08           0   -1.68e-08        0.02 V     pass
-off_vout                            2.7025e-16           0    -2.7e-16        0.02 V     pass
-i_vdd33_off                         6.3279e-11   6.328e-11    1.14e-15    1.27e-11 A     pass
+off_vout                            2.6904e-16           0   -2.69e-16        0.02 V     pass
+i_vdd33_off                         6.3275e-11   6.328e-11    4.98e-15    1.27e-11 A     pass
 i_vdd3_off                          7.7864e-12   7.786e-12   -4.38e-16    1.56e-12 A     pass
 on_vdd2                                 1.9938      1.9938    3.83e-05        0.02 V     pass
 t50_start_vdd2                          38.445      38.248      -0.197        7.69 ns    pass
