@@ -67,11 +67,8 @@ def test_block_ports_and_instances():
     assert sorted(i.cell for i in top.items) == ["ldo_1v0", "ldo_2v0", "ldo_en", "ldo_ref", "qst"]
 
 
-@pytest.mark.skipif(not __import__("os").environ.get("BLQUAD_SIM_TESTS"),
-                    reason="simulates the faulted block (~1 min); set BLQUAD_SIM_TESTS=1")
-def test_planted_fault_fails_the_block_spec():
-    caught, verdicts = T.fault([pdk.Corner()], run_name="test_fault_pass_div10")
-    assert caught, "\n".join(f"{v.row.id}: {v.ok}" for v in verdicts)
+# The planted undersized pass device (top.benches.fault) is `make faults`' gate: CI runs it there,
+# so no test here repeats that minute of simulation.
 
 
 def test_off_current_refuses_a_point_with_current_into_gates():

@@ -26,7 +26,7 @@
   (one parametrised generator, instanced).
 
 ## Working arrangement
-- Repository: /work/main (Python package `blquad`). A venv exists: /work/main/.venv
+- Repository: this folder (Python package `blquad`). `make venv` makes `.venv`
   (`.venv/bin/python`, editable install of the package, numpy, matplotlib, spicelib 1.6.4,
   gdstk 1.0.2, klayout (pip), pytest, PyYAML). If you need another PyPI package that the
   project will import, add it to pyproject.toml dependencies and tell me.
@@ -43,8 +43,8 @@
   table and checker; results saved with spec.save(run, block, bench, corner, {row_id: value})),
   `blquad/qst/` (the trigger core: example of a block folder: sizing.py, netlist.py,
   benches/*.cir).
-- Kit facts and pitfalls measured on this machine: /work/shared/flow-notes.md (read it),
-  /work/shared/feasibility.md. Tools: ngspice 45, KLayout 0.30 ($PYTHON_EXE is the Python
+- Kit facts and pitfalls measured on this machine: `../shared/flow-notes.md` (read it),
+  `../shared/feasibility.md`. Tools: ngspice 45, KLayout 0.30 ($PYTHON_EXE is the Python
   that has klayout for the kit's run_drc.py/run_lvs.py), Magic, Netgen, openvaf.
 - The machine may have only 2 cores in CI; CI must finish in 60 minutes for the whole
   project, so every bench needs a short form (CI) that is fast, and a full form (release).
