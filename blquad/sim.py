@@ -11,7 +11,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -133,19 +133,53 @@ def run_all(jobs: list[Job], workers: int | None = None) -> list[Path]:
     return [f.result() for f in futures]
 
 
-def run_tolerant(jobs: list[Job], workers: int | None = None) -> set[Path]:
-    """Run jobs in parallel; the folders of the runs ngspice could not finish (each reported),
-    whose figures the caller stores as unmeasured, so they fail the spec check instead of
-    stopping every other corner (a release run lost all its extracted figures to three)."""
-    failed = set()
-    for j, f in zip(jobs, _run_parallel(jobs, workers)):
+# ngspice's two sparse-matrix solvers solve the same equations with other pivoting.  KLU has
+# no absolute pivot tolerance (Sparse 1.3 has PIVTOL as well as PIVREL), and on an extracted
+# netlist at -40 C an off stack's fA-level conductances meet ohm-level resistor networks in one
+# matrix: a DC sweep of the extracted trigger failed at ss/-40 C with KLU ("singular matrix",
+# then "timestep too small" at one point) and ran through with Sparse, or the other way round,
+# depending only on the order of the netlist's elements (measured).  A run one solver cannot
+# finish is run once more with the other; the answer is the same equations' solution.
+SOLVERS = ("klu", "sparse")
+DEFAULT_SOLVER = "sparse"           # ngspice 45 without an option: "Using SPARSE 1.3"
+
+
+def with_other_solver(job: Job) -> Job:
+    words = job.options.split()
+    current = next((w for w in words if w in SOLVERS), DEFAULT_SOLVER)
+    other = next(s for s in SOLVERS if s != current)
+    return replace(job, options=" ".join([w for w in words if w not in SOLVERS] + [other]))
+
+
+def _failures(jobs: list[Job], futures: list) -> dict[Path, Exception]:
+    out = {}
+    for j, f in zip(jobs, futures):
         err = f.exception()
         if err is not None and not isinstance(err, (SimError, subprocess.TimeoutExpired)):
             raise err
         if err is not None:
-            print(f"run failed, its figures are unmeasured: {err}", file=sys.stderr)
-            failed.add(j.folder)
-    return failed
+            out[j.folder] = err
+    return out
+
+
+def run_tolerant(jobs: list[Job], workers: int | None = None) -> set[Path]:
+    """Run jobs in parallel; a run ngspice could not finish is run again with the other
+    solver (SOLVERS); the folders of the runs neither could finish (each reported), whose
+    figures the caller stores as unmeasured, so they fail the spec check instead of stopping
+    every other corner (a release run lost all its extracted figures to three)."""
+    first = _failures(jobs, _run_parallel(jobs, workers))
+    again = [with_other_solver(j) for j in jobs if j.folder in first
+             and not isinstance(first[j.folder], subprocess.TimeoutExpired)]
+    second = _failures(again, _run_parallel(again, workers)) if again else {}
+    for j in again:
+        state = "failed too" if j.folder in second else "finished"
+        print(f"run failed ({first[j.folder]}); again with solver {j.options.split()[-1]}: {state}",
+              file=sys.stderr)
+    failed = {f: second.get(f, err) for f, err in first.items()
+              if f in second or isinstance(err, subprocess.TimeoutExpired)}
+    for err in failed.values():
+        print(f"run failed, its figures are unmeasured: {err}", file=sys.stderr)
+    return set(failed)
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

@@ -133,3 +133,33 @@ def test_a_partial_run_keeps_the_other_cells_figures(tmp_path, monkeypatch):
         (folder / n).write_text("{}")
     pex.clear_results("x", ["ldo"])
     assert sorted(f.name for f in folder.iterdir()) == ["blquad.block.tt_27C.json", "qst.dc.tt_27C.json"]
+
+
+def test_canonical_order_gives_one_netlist_for_any_numbering(tmp_path):
+    """Magic numbers a resistor network's nodes differently from run to run: the same network
+    under two numberings (and another element order) comes out as one text, connectivity kept."""
+    def write(name: str, t: dict, n: dict, swap: bool) -> Path:
+        rs = [f"R0 vdd.{t['a']} vdd.{n['x']} 2.5", f"R1 vdd.{n['x']} vdd.{n['y']} 1.5",
+              f"R2 vdd.{n['y']} vdd.{t['b']} 3.5", f"R3 vdd vdd.{n['y']} 0.5"]
+        cs = [f"C0 vdd.{n['x']} vss 1.000001f", f"C1 a vdd.{t['b']} 2f"]
+        body = (rs[::-1] + cs[::-1]) if swap else (rs + cs)
+        f = tmp_path / name
+        f.write_text("* header\n.subckt c a vdd vss\n"
+                     f"X0 a a vdd.{t['a']} vdd.{t['a']} sg13_hv_pmos w=1u l=0.4u\n"
+                     f"X1 a a vdd.{t['b']} vss sg13_hv_nmos w=1u l=0.45u\n" + "\n".join(body)
+                     + "\nRfloat0 a 0 1e+12\n.ends\n")
+        return f
+    one = write("one.spice", {"a": "t0", "b": "t1"}, {"x": "n0", "y": "n1"}, swap=False)
+    two = write("two.spice", {"a": "t7", "b": "t3"}, {"x": "n5", "y": "n2"}, swap=True)
+    for f in (one, two):
+        pex.canonical_order(f, "c")
+    assert one.read_text() == two.read_text()
+    lines = one.read_text().splitlines()
+    assert "X0 a a vdd.t0 vdd.t0 sg13_hv_pmos w=1u l=0.4u" in lines and "Rfloat0 a 0 1e+12" in lines
+    r = {tuple(sorted(l.split()[1:3])): l.split()[3] for l in lines if l.startswith("R") and not l.startswith("Rfloat")}
+    # inner nodes named breadth-first from the port: y (0.5 ohm from vdd) first, then x
+    assert r == {("vdd", "vdd.n0"): "0.5", ("vdd.n0", "vdd.t1"): "3.5", ("vdd.n0", "vdd.n1"): "1.5",
+                 ("vdd.n1", "vdd.t0"): "2.5"}
+    before = one.read_text()
+    pex.canonical_order(one, "c")
+    assert one.read_text() == before                               # idempotent

@@ -47,3 +47,28 @@ def test_unmeasured_rows_fail_the_check():
     row = next(r for r in spec.load_table() if r.id == "threshold_rise_2")
     assert spec.judge(row, [("tt_27C", 1.65), ("sf_m40C", nan["threshold_rise_2"])]).ok is False
 
+
+
+def test_a_run_one_solver_cannot_finish_is_run_with_the_other(tmp_path, monkeypatch):
+    bench = tmp_path / "good.cir"
+    bench.write_text(GOOD)
+    real_run = sim.run
+
+    def klu_fails(job, timeout=1800):
+        if "klu" in job.options.split():
+            raise sim.SimError("singular matrix (planted)")
+        return real_run(job, timeout)
+    monkeypatch.setattr(sim, "run", klu_fails)
+    job = sim.Job(bench, pdk.Corner(), None, "test_sim", tag="solver", options="klu")
+    assert sim.run_tolerant([job]) == set()
+    assert "Using SPARSE" in (job.folder / "ngspice.log").read_text()
+    both = sim.Job(tmp_path / "missing.cir", pdk.Corner(), None, "test_sim", tag="solver_both", options="klu")
+    monkeypatch.setattr(sim, "run", lambda job, timeout=1800: (_ for _ in ()).throw(sim.SimError("fails")))
+    assert sim.run_tolerant([both]) == {both.folder}
+
+
+def test_the_other_solver_keeps_the_other_options():
+    job = sim.Job(sim.ROOT / "x.cir", pdk.Corner(), None, "t", options="reltol=1e-4 klu")
+    assert sim.with_other_solver(job).options == "reltol=1e-4 sparse"
+    assert sim.with_other_solver(sim.with_other_solver(job)).options == "reltol=1e-4 klu"
+    assert sim.with_other_solver(sim.Job(sim.ROOT / "x.cir", pdk.Corner(), None, "t")).options == "klu"

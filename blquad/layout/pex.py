@@ -103,6 +103,7 @@ def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, rnets=()) -> Path:
     conform_ports(netlist, cell, sim.subckt_ports(cdl, cell))
     attach_ports(netlist, cell, out_dir)
     floating = tie_floating(netlist, cell)
+    canonical_order(netlist, cell)
     check_gate_widths(netlist, cdl, cell)
     st = stats(netlist, cell)
     st.floating, st.rnets, st.seconds = floating, list(rnets), round(time.time() - t0, 1)
@@ -180,6 +181,94 @@ def tie_floating(netlist: Path, cell: str) -> int:
     m = re.search(r"^\.ends\b", text, re.M | re.I)
     netlist.write_text(text[:m.start()] + ties + text[m.start():])
     return len(floating)
+
+
+NETWORK_NODE = re.compile(r"^(?P<net>[^.\s]+)\.[nt]\d+$")     # Magic's <net>.t<k> / <net>.n<k>
+TIE_RESISTORS = ("Rfloat", "Rport_")                             # this module's, not the layout's
+WL_ROUNDS = 4                   # neighbourhood refinements that tell a network's nodes apart
+
+
+def _network_signatures(edges: dict[str, list[tuple[str, str]]]) -> dict[str, str]:
+    """A label per node from the resistor values around it, refined WL_ROUNDS times over its
+    neighbours' labels: the same for a node whatever Magic numbered it."""
+    import hashlib
+    sig = {n: "" for n in edges}
+    for _ in range(WL_ROUNDS):
+        sig = {n: hashlib.sha1((sig[n] + "|" + ",".join(sorted(f"{v}:{sig[m]}" for m, v in edges[n])))
+                               .encode()).hexdigest()[:16] for n in edges}
+    return sig
+
+
+def _canonical_names(elements: list[list[str]]) -> dict[str, str]:
+    """Old -> new name of every resistor-network node: terminals (.t) numbered per net in the
+    order the devices (whose order Magic keeps) reach them, inner nodes (.n) breadth-first from
+    the named ones, neighbours taken by resistor value and network signature."""
+    names: dict[str, str] = {}
+    count: Counter = Counter()
+
+    def name(node: str, kind: str) -> None:
+        net = NETWORK_NODE.match(node).group("net")
+        names[node] = f"{net}.{kind}{count[net, kind]}"
+        count[net, kind] += 1
+
+    for words in elements:
+        if words[0][0] in "xX":
+            for w in words[1:]:
+                if "=" not in w and NETWORK_NODE.match(w) and w not in names:
+                    name(w, "t")
+    edges: dict[str, list[tuple[str, str]]] = defaultdict(list)
+    for words in elements:
+        if words[0][0] in "rR":
+            a, b, value = words[1], words[2], words[3]
+            edges[a].append((b, value))
+            edges[b].append((a, value))
+    sig = _network_signatures(edges)
+    key = lambda n: names.get(n, n)
+    queue = sorted((n for n in edges if not NETWORK_NODE.match(n) or n in names), key=key)
+    while queue:
+        node = queue.pop(0)
+        fresh = sorted({m: (v, sig[m]) for m, v in edges[node] if NETWORK_NODE.match(m) and m not in names}.items(),
+                       key=lambda mv: mv[1])
+        for m, _ in fresh:
+            name(m, "n")
+            queue.append(m)
+    stray = sorted({w for words in elements for w in words[1:3] if NETWORK_NODE.match(w) and w not in names},
+                   key=lambda n: sig.get(n, ""))
+    for node in stray:                           # reached by capacitors only
+        name(node, "n")
+    return names
+
+
+def _canonical_value(word: str) -> str:
+    """A capacitor to 4 digits: Magic's sums of coupling terms differ from run to run in the 6th."""
+    return f"{spice_number(word) * 1e15:.4g}f"
+
+
+def canonical_order(netlist: Path, cell: str) -> None:
+    """The same layout always gives the same netlist.  Magic's extresist numbers the nodes of a
+    resistor network in an order that changes from run to run (measured: three extractions of
+    qst, three netlists with the same resistors in other places), and ngspice's Newton
+    iteration at a marginal point depends on the matrix order (the extracted qst's DC sweep at
+    ss/-40 C failed with one numbering and passed with another).  Network nodes are renamed
+    (_canonical_names), parasitics sorted and numbered; devices keep Magic's order."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    lines = text.splitlines()
+    start = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", l, re.I))
+    end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
+    body = [l.split() for l in lines[start + 1:end] if l.strip() and not l.startswith("*")]
+    names = _canonical_names(body)
+    rename = lambda words: [words[0]] + [names.get(w, w) for w in words[1:]]
+    devices = [rename(w) for w in body if w[0][0] not in "rRcC"]
+    ties = sorted((rename(w) for w in body if w[0].startswith(TIE_RESISTORS)), key=lambda w: w[0])
+
+    def parasitics(kind: str, value) -> list[str]:
+        found = [rename(w) for w in body if w[0][0] in kind and not w[0].startswith(TIE_RESISTORS)]
+        rows = sorted((*sorted(w[1:3]), value(w[3])) for w in found)
+        return [f"{kind[-1]}{k} {a} {b} {v}" for k, (a, b, v) in enumerate(rows)]
+
+    out = (lines[:start + 1] + [" ".join(w) for w in devices] + parasitics("rR", str)
+           + parasitics("cC", _canonical_value) + [" ".join(w) for w in ties] + lines[end:])
+    netlist.write_text("\n".join(out) + "\n")
 
 
 # --------------------------------------------------------------------------- netlist reading

@@ -39,7 +39,7 @@ Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_
 | threshold_fall_2: Vth2- middle loop, falling | V | 1.33 | 1.28 .. 1.38 | 1.315 / 1.339 / 1.365 | 1.342 / 0.002559 | pass | 1.315 / 1.339 / 1.365 | 1.342 / 0.002224 | pass |
 | threshold_rise_3: Vth3+ bottom loop, rising | V | 0.64 | 0.59 .. 0.69 | 0.625 / 0.647 / 0.673 | 0.65 / 0.002349 | pass | 0.625 / 0.647 / 0.673 | 0.6503 / 0.002959 | pass |
 | threshold_fall_3: Vth3- bottom loop, falling | V | 0.34 | 0.29 .. 0.39 | 0.325 / 0.341 / 0.389 | 0.3428 / 0.002441 | pass | 0.325 / 0.341 / 0.389 | 0.3427 / 0.002591 | pass |
-| loop_width_1: H1 top loop width | V | 0.34 | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.3079 / 0.002224 | pass | 0.302 / 0.308 / 0.312 | 0.3072 / 0.002858 | pass |
+| loop_width_1: H1 top loop width | V | 0.34 | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.3079 / 0.002224 | pass | 0.302 / 0.308 / 0.312 | 0.3072 / 0.002857 | pass |
 | loop_width_2: H2 middle loop width | V | 0.3 | 0.25 .. 0.35 | 0.302 / 0.306 / 0.31 | 0.3072 / 0.002858 | pass | 0.302 / 0.306 / 0.31 | 0.3076 / 0.001923 | pass |
 | loop_width_3: H3 bottom loop width | V | 0.3 | 0.25 .. 0.35 | 0.26 / 0.306 / 0.31 | 0.3072 / 0.002441 | pass | 0.258 / 0.306 / 0.31 | 0.3076 / 0.002647 | pass |
 | loop_ratio_2: H2 / mean(H1, H3) |  | - | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9989 / 0.009807 | pass | 0.9967 / 0.9967 / 1.075 | 1.001 / 0.008253 | pass |
@@ -47,17 +47,17 @@ Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_
 | dyn_threshold_rise_1: Vth1+ at 6.7 MHz | V | 2.67 | 2.52 .. 3.17 (rev.) | 2.808 / 2.866 / 2.97 | - | pass | 2.842 / 2.915 / 3.044 | - | pass |
 | dyn_threshold_fall_1: Vth1- at 6.7 MHz | V | 2.33 | 1.7 .. 2.48 (rev.) | 1.938 / 1.98 / 2.043 | - | pass | 1.89 / 1.928 / 1.983 | - | pass |
 | dyn_threshold_rise_2: Vth2+ at 6.7 MHz | V | 1.63 | 1.48 .. 2.13 (rev.) | 1.812 / 1.872 / 1.966 | - | pass | 1.869 / 1.955 / 2.066 | - | pass |
-| dyn_threshold_fall_2: Vth2- at 6.7 MHz | V | 1.33 | 0.7 .. 1.48 (rev.) | 0.8558 / 0.9488 / 1.046 | - | pass | 0.7489 / 0.8518 / 0.9578 | - | pass |
-| dyn_threshold_rise_3: Vth3+ at 6.7 MHz | V | 0.64 | 0.49 .. 1.14 (rev.) | 0.8463 / 0.9103 / 0.9977 | - | pass | 0.9285 / 1.004 / 1.056 | - | pass |
-| dyn_threshold_fall_3: Vth3- at 6.7 MHz | V | 0.34 | -0.29 .. 0.49 (rev.) | 0.03037 / 0.1616 / 0.3198 | - | pass | -0.00605 / 0.1235 / 0.2845 | - | pass |
-| level_error_3: output level 3 V, error 50 ns after a step | V | - | <= 0.02 | 8.252e-12 / 9.02e-07 / 3.341e-06 | 8.977e-07 / 1.101e-08 | pass | 6.379e-08 / 4.193e-05 / 4.759e-05 | 4.152e-05 / 8.64e-08 | pass |
-| level_error_2: output level 2 V, error 50 ns after a step | V | - | <= 0.02 | 5.985e-11 / 0.006404 / 0.007156 | 0.006275 / 0.004347 | pass | 8.429e-08 / 0.007962 / 0.00883 | 0.008853 / 0.001926 | pass |
-| level_error_1: output level 1 V, error 50 ns after a step | V | - | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 0.004916 / 0.003255 | pass | 6.141e-07 / 0.006739 / 0.007341 | 0.006202 / 0.002139 | pass |
-| level_error_0: output level 0 V, error 50 ns after a step | V | - | <= 0.02 | 2.6e-12 / 1.96e-08 / 2.766e-06 | 2.009e-08 / 8.214e-10 | pass | 2.877e-08 / 1.483e-07 / 7.164e-06 | 1.589e-07 / 1.11e-08 | pass |
-| rail_droop_2v: vdd2 droop at an output transition | V | - | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.01329 / 0.0002831 | pass | 0.0183 / 0.01855 / 0.02048 | 0.01758 / 0.0007561 | pass |
-| rail_droop_1v: vdd1 droop at an output transition | V | - | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.02136 / 0.0002971 | pass | 0.0271 / 0.03101 / 0.03546 | 0.02884 / 0.0005383 | pass |
-| startup_time: en rising to rails within 2 % and a valid output | s | - | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 6.967e-08 / 6.474e-10 | pass | 1.147e-07 / 1.287e-07 / 1.535e-07 | 1.274e-07 / 9.063e-09 | pass |
-| off_current_27c: off current, all supplies, en low, 27 C | A | - | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | - | pass | 7.684e-12 / 7.107e-11 / 9.55e-10 | - | pass |
+| dyn_threshold_fall_2: Vth2- at 6.7 MHz | V | 1.33 | 0.7 .. 1.48 (rev.) | 0.8558 / 0.9488 / 1.046 | - | pass | 0.7489 / 0.8517 / 0.9578 | - | pass |
+| dyn_threshold_rise_3: Vth3+ at 6.7 MHz | V | 0.64 | 0.49 .. 1.14 (rev.) | 0.8463 / 0.9103 / 0.9977 | - | pass | 0.9286 / 1.004 / 1.056 | - | pass |
+| dyn_threshold_fall_3: Vth3- at 6.7 MHz | V | 0.34 | -0.29 .. 0.49 (rev.) | 0.03037 / 0.1616 / 0.3198 | - | pass | -0.006052 / 0.1235 / 0.2845 | - | pass |
+| level_error_3: output level 3 V, error 50 ns after a step | V | - | <= 0.02 | 8.252e-12 / 9.02e-07 / 3.341e-06 | 8.977e-07 / 1.101e-08 | pass | 6.378e-08 / 4.193e-05 / 4.759e-05 | 4.152e-05 / 8.637e-08 | pass |
+| level_error_2: output level 2 V, error 50 ns after a step | V | - | <= 0.02 | 5.985e-11 / 0.006404 / 0.007156 | 0.006275 / 0.004347 | pass | 8.43e-08 / 0.007962 / 0.00883 | 0.008853 / 0.001926 | pass |
+| level_error_1: output level 1 V, error 50 ns after a step | V | - | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 0.004916 / 0.003255 | pass | 6.141e-07 / 0.006743 / 0.00734 | 0.006202 / 0.002139 | pass |
+| level_error_0: output level 0 V, error 50 ns after a step | V | - | <= 0.02 | 2.6e-12 / 1.96e-08 / 2.766e-06 | 2.009e-08 / 8.214e-10 | pass | 2.899e-08 / 1.483e-07 / 7.164e-06 | 1.589e-07 / 1.11e-08 | pass |
+| rail_droop_2v: vdd2 droop at an output transition | V | - | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.01329 / 0.0002831 | pass | 0.0183 / 0.01856 / 0.02048 | 0.01758 / 0.0007541 | pass |
+| rail_droop_1v: vdd1 droop at an output transition | V | - | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.02136 / 0.0002971 | pass | 0.0271 / 0.03097 / 0.03546 | 0.02884 / 0.0005429 | pass |
+| startup_time: en rising to rails within 2 % and a valid output | s | - | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 6.967e-08 / 6.474e-10 | pass | 1.147e-07 / 1.287e-07 / 1.535e-07 | 1.274e-07 / 9.064e-09 | pass |
+| off_current_27c: off current, all supplies, en low, 27 C | A | - | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | - | pass | 7.697e-12 / 7.106e-11 / 9.55e-10 | - | pass |
 | off_current_125c: off current, all supplies, en low, 125 C | A | - | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | - | pass | 9.953e-09 / - / 6.114e-08 | - | pass |
 | quiescent_current: quiescent current enabled, static input | A | - | <= 0.0005 | 0.0003131 / 0.0003674 / 0.0004572 | 0.0003624 / 9.036e-06 | pass | 0.0003127 / 0.0003666 / 0.0004557 | 0.0003756 / 1.699e-05 | pass |
 | ldo_dc_error: LDO DC output error | V | - | <= 0.01 | 0.0004461 / 0.0007545 / 0.004247 | 0.001471 / 0.001023 | pass | 0.000438 / 0.0007431 / 0.004245 | 0.001519 / 0.001204 | pass |
@@ -305,39 +305,39 @@ The block is 143.45 x 129.30 um = **18548 um2** (prBoundary); sub-cells 15383 um
 
 Layout flattened and extracted by Magic (C on every net, a resistor network on each cell's power nets, resistors under 1 ohm merged, capacitors under 0.01 fF dropped), the same benches re-run on the extracted netlist (run `extracted`) against run `schematic`. min/typ/max over the corners both runs share; typ is tt 27 C; shift = extracted - schematic.
 
-- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.3, vin 51.2, largest internal net 17.9; extraction 0.8 s wall
-- `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.5 s wall
-- `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.2, out 538.5, vdd33 276.9, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.4 s wall
-- `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3875.0 fF; port net C (fF): vss 2173.6, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.4, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 3.9 s wall
+- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.2, vin 51.2, largest internal net 17.9; extraction 1.0 s wall
+- `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.3, out 538.6, vdd33 277.0, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.9 s wall
+- `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.3, out 538.6, vdd33 277.0, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 2.2 s wall
+- `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3874.9 fF; port net C (fF): vss 2173.5, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.3, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 5.1 s wall
 
 | figure | unit | limit | schematic min / typ / max | extracted min / typ / max | shift typ | worst shift | added delay typ (ns) | MC mean / sd schematic | MC mean / sd extracted | extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | threshold_rise_1 | V | 2.62 .. 2.72 | 2.625 / 2.647 / 2.673 | 2.625 / 2.647 / 2.673 | -1.845e-07 | -2.149e-07 | - | 2.65 / 0.003035 | 2.649 / 0.00203 | pass |
 | threshold_fall_1 | V | 2.28 .. 2.38 | 2.315 / 2.339 / 2.365 | 2.315 / 2.339 / 2.365 | -1.845e-07 | -2.149e-07 | - | 2.342 / 0.002333 | 2.342 / 0.002333 | pass |
-| threshold_rise_2 | V | 1.58 .. 1.68 | 1.621 / 1.645 / 1.673 | 1.621 / 1.645 / 1.673 | -6.286e-07 | -6.286e-07 | - | 1.649 / 0.002726 | 1.65 / 0.002333 | pass |
+| threshold_rise_2 | V | 1.58 .. 1.68 | 1.621 / 1.645 / 1.673 | 1.621 / 1.645 / 1.673 | -5.452e-07 | -5.597e-07 | - | 1.649 / 0.002726 | 1.65 / 0.002333 | pass |
 | threshold_fall_2 | V | 1.28 .. 1.38 | 1.315 / 1.339 / 1.365 | 1.315 / 1.339 / 1.365 | -4.956e-07 | 0.002 | - | 1.342 / 0.002559 | 1.342 / 0.002224 | pass |
 | threshold_rise_3 | V | 0.59 .. 0.69 | 0.625 / 0.647 / 0.673 | 0.625 / 0.647 / 0.673 | -3.54e-07 | -0.002 | - | 0.65 / 0.002349 | 0.6503 / 0.002959 | pass |
 | threshold_fall_3 | V | 0.29 .. 0.39 | 0.325 / 0.341 / 0.389 | 0.325 / 0.341 / 0.389 | -3.471e-07 | -1.876e-06 | - | 0.3428 / 0.002441 | 0.3427 / 0.002591 | pass |
-| loop_width_1 | V | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.302 / 0.308 / 0.312 | -8.882e-16 | 7.396e-09 | - | 0.3079 / 0.002224 | 0.3072 / 0.002858 | pass |
-| loop_width_2 | V | 0.25 .. 0.35 | 0.302 / 0.306 / 0.31 | 0.302 / 0.306 / 0.31 | -1.33e-07 | -0.002 | - | 0.3072 / 0.002858 | 0.3076 / 0.001923 | pass |
+| loop_width_1 | V | 0.25 .. 0.35 | 0.302 / 0.308 / 0.312 | 0.302 / 0.308 / 0.312 | -4.441e-16 | -7.078e-10 | - | 0.3079 / 0.002224 | 0.3072 / 0.002857 | pass |
+| loop_width_2 | V | 0.25 .. 0.35 | 0.302 / 0.306 / 0.31 | 0.302 / 0.306 / 0.31 | -4.961e-08 | -0.002 | - | 0.3072 / 0.002858 | 0.3076 / 0.001923 | pass |
 | loop_width_3 | V | 0.25 .. 0.35 | 0.26 / 0.306 / 0.31 | 0.258 / 0.306 / 0.31 | -6.948e-09 | -0.002 | - | 0.3072 / 0.002441 | 0.3076 / 0.002647 | pass |
-| loop_ratio_2 |  | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9967 / 0.9967 / 1.075 | -4.221e-07 | -0.006581 | - | 0.9989 / 0.009807 | 1.001 / 0.008253 | pass |
+| loop_ratio_2 |  | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9967 / 0.9967 / 1.075 | -1.503e-07 | -0.006581 | - | 0.9989 / 0.009807 | 1.001 / 0.008253 | pass |
 | triangle_levels_reached |  | 1 .. 1 | 1 / 1 / 1 | 1 / 1 / 1 | 0 | 0 | - | - | - | pass |
 | dyn_threshold_rise_1 | V | 2.52 .. 3.17 | 2.808 / 2.866 / 2.97 | 2.842 / 2.915 / 3.044 | 0.04884 | 0.07397 | 1.215 | - | - | pass |
-| dyn_threshold_fall_1 | V | 1.7 .. 2.48 | 1.938 / 1.98 / 2.043 | 1.89 / 1.928 / 1.983 | -0.05262 | -0.06288 | 1.309 | - | - | pass |
-| dyn_threshold_rise_2 | V | 1.48 .. 2.13 | 1.812 / 1.872 / 1.966 | 1.869 / 1.955 / 2.066 | 0.0828 | 0.09994 | 2.06 | - | - | pass |
-| dyn_threshold_fall_2 | V | 0.7 .. 1.48 | 0.8558 / 0.9488 / 1.046 | 0.7489 / 0.8518 / 0.9578 | -0.09709 | -0.1069 | 2.415 | - | - | pass |
-| dyn_threshold_rise_3 | V | 0.49 .. 1.14 | 0.8463 / 0.9103 / 0.9977 | 0.9285 / 1.004 / 1.056 | 0.09375 | 0.1235 | 2.332 | - | - | pass |
-| dyn_threshold_fall_3 | V | -0.29 .. 0.49 | 0.03037 / 0.1616 / 0.3198 | -0.00605 / 0.1235 / 0.2845 | -0.03805 | -0.04331 | 0.9464 | - | - | pass |
-| level_error_3 | V | <= 0.02 | 8.252e-12 / 9.02e-07 / 3.341e-06 | 6.379e-08 / 4.193e-05 / 4.759e-05 | 4.103e-05 | 4.424e-05 | - | 8.977e-07 / 1.101e-08 | 4.152e-05 / 8.64e-08 | pass |
-| level_error_2 | V | <= 0.02 | 5.985e-11 / 0.006404 / 0.007156 | 8.429e-08 / 0.007962 / 0.00883 | 0.001558 | 0.001674 | - | 0.006275 / 0.004347 | 0.008853 / 0.001926 | pass |
-| level_error_1 | V | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 6.141e-07 / 0.006739 / 0.007341 | 0.002363 | 0.002476 | - | 0.004916 / 0.003255 | 0.006202 / 0.002139 | pass |
-| level_error_0 | V | <= 0.02 | 2.6e-12 / 1.96e-08 / 2.766e-06 | 2.877e-08 / 1.483e-07 / 7.164e-06 | 1.288e-07 | 6.38e-06 | - | 2.009e-08 / 8.214e-10 | 1.589e-07 / 1.11e-08 | pass |
-| rail_droop_2v | V | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.0183 / 0.01855 / 0.02048 | 0.004865 | 0.006867 | - | 0.01329 / 0.0002831 | 0.01758 / 0.0007561 | pass |
-| rail_droop_1v | V | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.0271 / 0.03101 / 0.03546 | 0.007103 | 0.007103 | - | 0.02136 / 0.0002971 | 0.02884 / 0.0005383 | pass |
-| startup_time | s | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 1.147e-07 / 1.287e-07 / 1.535e-07 | 5.779e-08 | 6.81e-08 | - | 6.967e-08 / 6.474e-10 | 1.274e-07 / 9.063e-09 | pass |
-| off_current_27c | A | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | 7.684e-12 / 7.107e-11 / 9.55e-10 | -5.093e-14 | 2.121e-13 | - | - | - | pass |
-| off_current_125c | A | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | 9.953e-09 / - / 6.114e-08 | - | 7.228e-12 | - | - | - | pass |
+| dyn_threshold_fall_1 | V | 1.7 .. 2.48 | 1.938 / 1.98 / 2.043 | 1.89 / 1.928 / 1.983 | -0.05277 | -0.06288 | 1.313 | - | - | pass |
+| dyn_threshold_rise_2 | V | 1.48 .. 2.13 | 1.812 / 1.872 / 1.966 | 1.869 / 1.955 / 2.066 | 0.0828 | 0.09993 | 2.06 | - | - | pass |
+| dyn_threshold_fall_2 | V | 0.7 .. 1.48 | 0.8558 / 0.9488 / 1.046 | 0.7489 / 0.8517 / 0.9578 | -0.0971 | -0.1069 | 2.415 | - | - | pass |
+| dyn_threshold_rise_3 | V | 0.49 .. 1.14 | 0.8463 / 0.9103 / 0.9977 | 0.9286 / 1.004 / 1.056 | 0.09375 | 0.1235 | 2.332 | - | - | pass |
+| dyn_threshold_fall_3 | V | -0.29 .. 0.49 | 0.03037 / 0.1616 / 0.3198 | -0.006052 / 0.1235 / 0.2845 | -0.03811 | -0.04331 | 0.948 | - | - | pass |
+| level_error_3 | V | <= 0.02 | 8.252e-12 / 9.02e-07 / 3.341e-06 | 6.378e-08 / 4.193e-05 / 4.759e-05 | 4.103e-05 | 4.424e-05 | - | 8.977e-07 / 1.101e-08 | 4.152e-05 / 8.637e-08 | pass |
+| level_error_2 | V | <= 0.02 | 5.985e-11 / 0.006404 / 0.007156 | 8.43e-08 / 0.007962 / 0.00883 | 0.001558 | 0.001674 | - | 0.006275 / 0.004347 | 0.008853 / 0.001926 | pass |
+| level_error_1 | V | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 6.141e-07 / 0.006743 / 0.00734 | 0.002367 | 0.002475 | - | 0.004916 / 0.003255 | 0.006202 / 0.002139 | pass |
+| level_error_0 | V | <= 0.02 | 2.6e-12 / 1.96e-08 / 2.766e-06 | 2.899e-08 / 1.483e-07 / 7.164e-06 | 1.287e-07 | 6.38e-06 | - | 2.009e-08 / 8.214e-10 | 1.589e-07 / 1.11e-08 | pass |
+| rail_droop_2v | V | <= 0.05 | 0.01214 / 0.01368 / 0.0164 | 0.0183 / 0.01856 / 0.02048 | 0.004881 | 0.006865 | - | 0.01329 / 0.0002831 | 0.01758 / 0.0007541 | pass |
+| rail_droop_1v | V | <= 0.05 | 0.02141 / 0.0239 / 0.02935 | 0.0271 / 0.03097 / 0.03546 | 0.007072 | 0.007072 | - | 0.02136 / 0.0002971 | 0.02884 / 0.0005429 | pass |
+| startup_time | s | <= 2e-07 | 6.876e-08 / 7.089e-08 / 9.282e-08 | 1.147e-07 / 1.287e-07 / 1.535e-07 | 5.78e-08 | 6.81e-08 | - | 6.967e-08 / 6.474e-10 | 1.274e-07 / 9.064e-09 | pass |
+| off_current_27c | A | <= 1e-09 | 7.573e-12 / 7.112e-11 / 9.548e-10 | 7.697e-12 / 7.106e-11 / 9.55e-10 | -5.933e-14 | 1.96e-13 | - | - | - | pass |
+| off_current_125c | A | <= 1e-07 | 9.946e-09 / - / 6.113e-08 | 9.953e-09 / - / 6.114e-08 | - | 7.129e-12 | - | - | - | pass |
 | quiescent_current | A | <= 0.0005 | 0.0003131 / 0.0003674 / 0.0004572 | 0.0003127 / 0.0003666 / 0.0004557 | -8.223e-07 | -1.569e-06 | - | 0.0003624 / 9.036e-06 | 0.0003756 / 1.699e-05 | pass |
 | ldo_dc_error | V | <= 0.01 | 0.0004461 / 0.0007545 / 0.004247 | 0.000438 / 0.0007431 / 0.004245 | -1.142e-05 | -1.499e-05 | - | 0.001471 / 0.001023 | 0.001519 / 0.001204 | pass |
 | ldo_step_deviation | V | <= 0.25 | 0.2049 / 0.2171 / 0.2192 | 0.2236 / 0.241 / 0.243 | 0.02386 | 0.02335 | - | - | - | pass |
