@@ -11,7 +11,7 @@ REFERENCE := ../shared/references/000_155ecbdf94bbf94a.txt
 EXTRACTED = $(if $(filter schematic,$(RUN)),extracted,$(RUN)_extracted)
 
 .PHONY: all venv netlists sim check datasheet layout postlayout check-extracted lef views test unit \
-        faults release clean
+        faults release unmet clean
 
 all: datasheet
 
@@ -66,6 +66,13 @@ datasheet: sim layout postlayout lef
 	$(PY) -m blquad check --run $(RUN)
 	$(PY) -m blquad check --run $(EXTRACTED)
 	grep -q '^all rows pass' build/vamodel/validation.txt    # the model's validation (vamodel check above)
+	$(PY) -m blquad unmet --check $(RUN),$(EXTRACTED)
+	$(PY) -m blquad unmet
+
+# The list of unmet figures (blquad/unmet.yaml): every failing row with its worst figure, the
+# attempts and the analysis, and the parts of the brief not built.  CI prints it last.
+unmet: venv
+	$(PY) -m blquad unmet
 
 # one pytest worker per core (the kit DRC/LVS runs inside the tests are single-threaded);
 # a module's fixtures stay in one worker (--dist loadfile), so each layout is built once
@@ -85,16 +92,22 @@ faults: venv
 test: unit
 	$(PY) -m blquad netlists --check
 	$(MAKE) faults postlayout lef views check-extracted
+	$(PY) -m blquad unmet --check $(EXTRACTED)
 
 # The full form: every process corner x -40/27/125 C x rails +-5 %, 200 Monte Carlo samples, on
 # the schematic and on the extracted netlists.  Its report, the spec table of both runs, goes to
-# datasheet/release.txt even when a row fails (the exit status tells).
+# datasheet/release.txt even when a row fails; a failing row not on the list of unmet figures fails
+# the target (record it: `python -m blquad unmet --record release`, then its attempts and analysis).
+# No release is cut while the list holds a row without its analysis and three recorded attempts,
+# or a part of the brief not built: the last step says so and fails.
 release: venv tests/fixtures/reference_deck.txt
 	$(PY) -m blquad sim --form full --run release
 	-$(PY) -m blquad.layout.pex postlayout --form full --run release_extracted
 	{ echo "blquad release run: schematic (run release)"; $(PY) -m blquad check --run release; s=$$?; \
 	  echo; echo "extracted (run release_extracted)"; $(PY) -m blquad check --run release_extracted; \
 	  exit $$((s | $$?)); } > datasheet/release.txt
+	$(PY) -m blquad unmet --check release,release_extracted
+	$(PY) -m blquad unmet --release-ready
 
 clean:
 	rm -rf build

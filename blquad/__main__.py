@@ -2,7 +2,9 @@
 
   python -m blquad netlists [--check]      size by hand analysis, write the netlists (or check them)
   python -m blquad sim [--form short|full] [--run NAME] [--corners tt,ss_m40C,...] [--blocks qst,ldo,blquad]
-  python -m blquad check [--run NAME]      print the spec table; exit 1 on any failing row
+  python -m blquad check [--run NAME]      print the spec table; exit 1 on a failing row that is not
+                                           on the list of unmet figures (blquad/unmet.yaml) for the run
+  python -m blquad unmet [--check RUNS | --record RUN | --release-ready]   the list (blquad/unmet.py)
   python -m blquad fault NAME              plant a fault (feedback_2, pass_div10), simulate, exit 0
                                            only if the spec catches it
   python -m blquad sizing-report           hand analysis against simulation, per corner
@@ -17,7 +19,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import pdk, spec
+from . import pdk, spec, unmet
 
 ROOT = Path(__file__).resolve().parent
 
@@ -93,8 +95,42 @@ def cmd_check(args) -> int:
     verdicts = spec.check(args.run)
     print(spec.report(verdicts))
     bad = spec.failed(verdicts)
-    print(f"\n{len(bad)} row(s) failing" if bad else "\nall measured rows pass")
-    return 1 if bad else 0
+    known = unmet.listed(unmet.load(), args.run)
+    new = [v.row.id for v in bad if v.row.id not in known]
+    print(f"\n{len(bad)} row(s) failing, {len(bad) - len(new)} of them on the list of unmet figures"
+          if bad else "\nall measured rows pass")
+    if new:
+        print(f"failing and not on the list of unmet figures for run {args.run}: {', '.join(new)}")
+    return 1 if new else 0
+
+
+def cmd_unmet(args) -> int:
+    data = unmet.load()
+    if args.record:
+        failing = (unmet.release_failures().get(args.record) if args.record.startswith("release")
+                   else unmet.failures_of(spec.check(args.record)))
+        print(f"recorded run {args.record} in {unmet.save(unmet.record(data, args.record, failing or {}))}")
+        return 0
+    if args.release_ready:
+        blockers = unmet.release_blockers(data)
+        print("\n".join(["no release while the list holds:"] + blockers) if blockers else "the list allows a release")
+        return 1 if blockers else 0
+    if args.check is not None:
+        runs = {r: spec.check(r) for r in args.check.split(",") if r and (spec.BUILD / "results" / r).is_dir()}
+        problems = unmet.gate_problems(data, runs, unmet.release_failures())
+        checked = ", ".join(runs) or "no run with results"
+        print("\n".join([f"unmet list gates: {len(problems)} breach(es) (runs {checked}, release report)"] + problems)
+              if problems else f"unmet list gates hold (runs {checked}, release report)")
+        return 1 if problems else 0
+    print(unmet.render(data))
+    return 0
+
+
+def caught_by(verdicts: list[spec.Verdict]) -> list[str]:
+    """Rows a planted fault fails that the design meets: a row already on the list of unmet
+    figures for the schematic run fails without the fault and proves nothing."""
+    known = unmet.listed(unmet.load(), "schematic")
+    return [v.row.id for v in verdicts if v.ok is False and v.row.id not in known]
 
 
 def cmd_fault(args) -> int:
@@ -102,11 +138,12 @@ def cmd_fault(args) -> int:
     from .qst import benches, netlist, sizing
     from .top import benches as top_benches
     if args.name == top_benches.FAULT.tag.removeprefix("fault_"):
-        caught, verdicts = top_benches.fault(_corners(args))
+        verdicts = top_benches.fault(_corners(args))
         print(f"planted fault {args.name}: {top_benches.fault_text()}")
         print(spec.report(verdicts))
+        caught = caught_by(verdicts)
         if caught:
-            print(f"\ncaught by: {', '.join(v.row.id for v in verdicts if v.ok is False)}")
+            print(f"\ncaught by: {', '.join(caught)}")
             return 0
         print("\nNOT CAUGHT: every measured row passes with the fault planted")
         return 1
@@ -123,7 +160,7 @@ def cmd_fault(args) -> int:
     verdicts = [v for v in spec.check(run) if v.ok is not None]
     print(f"planted fault {args.name}: {netlist.FAULTS[args.name]}")
     print(spec.report(verdicts))
-    caught = [v.row.id for v in verdicts if v.ok is False]
+    caught = caught_by(verdicts)
     if caught:
         print(f"\ncaught by: {', '.join(caught)}")
         return 0
@@ -157,6 +194,9 @@ def main(argv=None) -> int:
         if name == "sim":
             p.add_argument("--blocks", default="", help=f"comma-separated subset of {', '.join(BLOCKS)} (default: all)")
         p.set_defaults(fn=fn)
+    p = sub.add_parser("unmet"); p.add_argument("--check", default=None, metavar="RUNS")
+    p.add_argument("--record", default="", metavar="RUN"); p.add_argument("--release-ready", action="store_true")
+    p.set_defaults(fn=cmd_unmet)
     p = sub.add_parser("fault"); p.add_argument("name"); p.add_argument("--corners", default="tt")
     p.add_argument("--form", default="short"); p.add_argument("--quick", action="store_true")
     p.set_defaults(fn=cmd_fault)

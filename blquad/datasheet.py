@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import pdk, sim, spec
+from . import pdk, sim, spec, unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "datasheet"
@@ -52,25 +52,16 @@ def spec_table(verdicts: list[spec.Verdict], extracted: list[spec.Verdict] | Non
     rows = ["| figure | unit | brief (reference) | limit | schematic min / typ / max | MC mean / sigma | result | "
             "extracted min / typ / max | extracted MC mean / sigma | extracted result |",
             "|---|---|---|---|---|---|---|---|---|---|"]
-    notes = []
     verdict = lambda v: {True: "pass", False: "**FAIL**", None: "not run" if v.row.bench else "later milestone"}[v.ok]
     mc = lambda v: (f"{spec.fmt(float(np.mean(v.mc)))} / {spec.fmt(float(np.std(v.mc, ddof=1)))}"
                     if len(v.mc) > 1 else "-")
     for v in verdicts:
         r = v.row
-        limit = r.limit_text()
-        if r.revised:
-            orig = spec.Row(**{**r.__dict__, "revised": None}).limit_text()
-            notes.append(f"- **{r.id}**: limit revised from {orig} to {limit}: {r.revised['reason']}")
-            limit += " (rev.)"
         e = post.get(r.id)
         ext = (" / ".join(spec.fmt(x) for x in e.stats()), mc(e), verdict(e)) if e and e.ok is not None else ("-", "-", "-")
-        rows.append(f"| {r.id}: {r.figure} | {r.unit} | {spec.fmt(r.reference)} | {limit} | "
+        rows.append(f"| {r.id}: {r.figure} | {r.unit} | {spec.fmt(r.reference)} | {r.limit_text()} | "
                     f"{' / '.join(spec.fmt(x) for x in v.stats())} | {mc(v)} | {verdict(v)} | {' | '.join(ext)} |")
-    return "\n".join(rows) + ("\n\nRevised limits (once, at the first milestone, from hand analysis):\n\n" + "\n".join(notes) if notes else "")
-
-
-RELEASE_REPORT = OUT / "release.txt"
+    return "\n".join(rows)
 
 
 def coverage_note(run: str, verdicts: list[spec.Verdict]) -> str:
@@ -79,15 +70,16 @@ def coverage_note(run: str, verdicts: list[spec.Verdict]) -> str:
     corners = sorted({c.removesuffix("@blquad") for v in verdicts for c, _ in v.corners})
     text = (f"**Coverage.** The table below measured run `{run}` at {len(corners)} corners "
             f"({', '.join(corners)}).")
-    if not RELEASE_REPORT.exists():
+    release = unmet.release_failures()
+    if not release:
         return text + " The full form (`make release`) has not been run."
-    failing = [ln.split()[0] for ln in RELEASE_REPORT.read_text().splitlines() if ln.rstrip().endswith("FAIL")
-               or "  FAIL  " in ln]
-    counts = [ln for ln in RELEASE_REPORT.read_text().splitlines() if ln.endswith("row(s) failing")]
-    return (text + f" The full form over the operating conditions above (`make release`, report "
-            f"`datasheet/release.txt`) says: {'; '.join(counts) or 'no failing row'}"
-            f"{' (schematic, extracted)' if len(counts) == 2 else ''}; failing there: "
-            f"{', '.join(sorted(set(failing))) or 'none'}. Those corners are not met.")
+    said = "; ".join(f"run `{r}`: {len(f)} failing row(s) ({', '.join(f) or 'none'})" for r, f in release.items())
+    data = unmet.load()
+    missing = [f"{rid} ({r})" for r, f in release.items() for rid in f if rid not in unmet.listed(data, r)]
+    return (text + " The full form over the operating conditions above (`make release`, report "
+            f"`datasheet/release.txt`) says: {said}. "
+            + (f"Not on the list of unmet figures: {', '.join(missing)}." if missing
+               else "Each of them is on the list of unmet figures below."))
 
 
 def levels_reached_text(run: str, verdicts: list[spec.Verdict]) -> str:
@@ -97,8 +89,7 @@ def levels_reached_text(run: str, verdicts: list[spec.Verdict]) -> str:
         return "The triangle bench did not run."
     missed = [c for c, x in v.corners if x != 1]
     return (f"All four levels were reached on every half-period at {len(v.corners) - len(missed)} of "
-            f"{len(v.corners)} corners of run `{run}`" + (f"; missed at {', '.join(missed)}." if missed else ".")
-            + " The 6.7 MHz thresholds carry revised (widened) limits, marked (rev.) in the table.")
+            f"{len(v.corners)} corners of run `{run}`" + (f"; missed at {', '.join(missed)}." if missed else "."))
 
 
 def plot_transfer(run: str) -> str:
@@ -238,6 +229,14 @@ def write(run: str = "schematic") -> Path:
         "## Specification",
         "",
         spec_table(verdicts, post),
+        "",
+        "## Unmet figures",
+        "",
+        "The list `blquad/unmet.yaml` (printed by `make unmet`, last in CI): every row that fails in a run, "
+        "its worst figure there and how many attempts are recorded; what each attempt tried and measured, "
+        "and the analysis so far, are in the list.",
+        "",
+        unmet.markdown(unmet.load()),
         "",
         "## Transfer curve",
         "", plot_transfer(run), "",

@@ -28,13 +28,10 @@ class Row:
     min: float | None = None
     max: float | None = None
     conditions: str = ""
-    revised: dict | None = None   # {min, max, reason}: used once, at the first milestone
     mc: str = "3sigma"         # how Monte Carlo samples count: "3sigma" (mean +- 3 sigma) or "samples"
 
     @property
     def limits(self) -> tuple:
-        if self.revised:
-            return self.revised.get("min", self.min), self.revised.get("max", self.max)
         return self.min, self.max
 
     def limit_text(self) -> str:
@@ -128,7 +125,7 @@ def judge(row: Row, measured: list[tuple[str, float]]) -> Verdict:
                     bad.append(f"MC mean{'-' if edge < m else '+'}3sigma={fmt(edge)}")
         else:
             bad += [f"MC sample={fmt(v)}" for v in arr if not _within(v, lo, hi)]
-    return Verdict(row, corners, mc, not bad, "; ".join(bad[:4]))
+    return Verdict(row, corners, mc, not bad, "; ".join(bad))
 
 
 def check(run: str, rows: list[Row] | None = None, only_blocks=None) -> list[Verdict]:

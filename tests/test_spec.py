@@ -28,9 +28,9 @@ def test_unmeasurable_value_fails():
     assert spec.judge(row(), [("tt_27C", math.nan)]).ok is False
 
 
-def test_revised_limit_is_the_one_used():
-    r = row(revised={"min": 0.5, "max": 1.5, "reason": "hand analysis"})
-    assert spec.judge(r, [("tt_27C", 1.3)]).ok is True
+def test_every_failing_corner_is_named():
+    corners = [(f"c{k}", 2.0) for k in range(9)]
+    assert all(f"c{k}=2" in spec.judge(row(), corners).why for k in range(9))
 
 
 def test_the_table_has_every_row_of_the_brief():
@@ -41,8 +41,11 @@ def test_the_table_has_every_row_of_the_brief():
     assert need <= ids
     for r in spec.load_table():
         assert r.reference is not None, r.id       # every row prints the brief's figure or "-"
-        if r.revised:
-            assert r.revised.get("reason"), r.id
+
+
+def test_a_limit_can_only_be_the_tables_own():
+    with pytest.raises(TypeError):
+        row(revised={"min": 0.5, "max": 1.5, "reason": "a note"})
 
 
 def test_rows_without_bench_do_not_fail_but_rows_with_one_must_measure():

@@ -368,13 +368,12 @@ def run(corners=None, run: str = "schematic", short: bool = True, variant: Varia
 DC_ROWS = tuple(f"{f}_{k}" for k in (1, 2, 3) for f in ("threshold_rise", "threshold_fall", "loop_width")) + ("loop_ratio_2",)
 
 
-def fault(corners=None, run_name: str = "fault_pass_div10") -> tuple[bool, list]:
+def fault(corners=None, run_name: str = "fault_pass_div10") -> list:
     """Plant the undersized pass devices (netlist.undersized_pass), simulate the block and
-    return (caught, verdicts): caught is True when a blquad row fails."""
+    return the verdicts of its rows (the caller tells which failures the fault caused)."""
     import shutil
     shutil.rmtree(sim.BUILD / "results" / run_name, ignore_errors=True)
-    verdicts = run(corners or [pdk.Corner()], run=run_name, variant=FAULT, plots=False)
-    return any(v.ok is False for v in verdicts), verdicts
+    return run(corners or [pdk.Corner()], run=run_name, variant=FAULT, plots=False)
 
 
 def datasheet_section(run: str, fig) -> str:

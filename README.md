@@ -16,9 +16,13 @@ make test       # what CI runs: unit tests (with the planted layout faults), net
                 # model's validation against the extracted block
 ```
 
-`make release` runs the full form (every process corner x -40/27/125 C x rails +-5 %, 200 Monte
+`make unmet` prints the list of unmet figures (`blquad/unmet.yaml`: each failing row with where it
+fails, its worst figure, the attempts and the analysis, and the parts of the brief not built); CI
+prints it last and fails when a failing row is missing from it or a listed row passes (a stale
+entry).  `make release` runs the full form (every process corner x -40/27/125 C x rails +-5 %, 200 Monte
 Carlo samples) into run `release` and `release_extracted`, and writes its report, the spec table of
-both, to `datasheet/release.txt`.  No Debian package beyond the image is
+both, to `datasheet/release.txt`; it fails while the list holds a row without its analysis and three
+recorded attempts, or a part of the brief not built.  No Debian package beyond the image is
 needed.  Single steps: `make sim`, `make layout`, `make postlayout`, `make views`, `make check`.
 
 ## Using the views

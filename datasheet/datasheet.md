@@ -27,7 +27,7 @@ IHP SG13G2, thick-oxide devices only (sg13_hv_nmos / sg13_hv_pmos). Inverting fo
 
 Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_27C, fs_27C; release: every process (tt ss ff sf fs) x -40/27/125 C x rails 0.95/1.00/1.05. Monte Carlo: `mos_tt_mismatch`, fixed seeds; trigger and LDOs 30 samples (CI) / 200 (release), the block as stated in its section; MC rows are judged at mean +- 3 sigma unless marked per sample. At a supply scale s != 1 thresholds and levels are divided by s (they are set by the rails). The table's min/max cover every corner of the run; typ is tt 27 C.
 
-**Coverage.** The table below measured run `schematic` at 11 corners (ff_125C, ff_27C, fs_125C, fs_27C, sf_125C, sf_27C, ss_125C, ss_27C, ss_m40C, tt_125C, tt_27C). The full form over the operating conditions above (`make release`, report `datasheet/release.txt`) says: 20 row(s) failing; 21 row(s) failing (schematic, extracted); failing there: dyn_threshold_fall_1, dyn_threshold_fall_2, dyn_threshold_fall_3, dyn_threshold_rise_1, dyn_threshold_rise_2, dyn_threshold_rise_3, ldo_step_deviation, level_error_0, loop_ratio_2, loop_width_1, loop_width_2, loop_width_3, off_current_27c, quiescent_current, startup_time, threshold_fall_1, threshold_fall_2, threshold_fall_3, threshold_rise_1, threshold_rise_2, threshold_rise_3, triangle_levels_reached. Those corners are not met.
+**Coverage.** The table below measured run `schematic` at 11 corners (ff_125C, ff_27C, fs_125C, fs_27C, sf_125C, sf_27C, ss_125C, ss_27C, ss_m40C, tt_125C, tt_27C). The full form over the operating conditions above (`make release`, report `datasheet/release.txt`) says: run `release`: 20 failing row(s) (threshold_rise_1, threshold_fall_1, threshold_rise_2, threshold_fall_2, threshold_rise_3, threshold_fall_3, loop_width_1, loop_width_2, loop_width_3, loop_ratio_2, triangle_levels_reached, dyn_threshold_rise_1, dyn_threshold_fall_1, dyn_threshold_fall_2, dyn_threshold_fall_3, level_error_0, startup_time, off_current_27c, quiescent_current, ldo_step_deviation); run `release_extracted`: 21 failing row(s) (threshold_rise_1, threshold_fall_1, threshold_rise_2, threshold_fall_2, threshold_rise_3, threshold_fall_3, loop_width_1, loop_width_2, loop_width_3, loop_ratio_2, triangle_levels_reached, dyn_threshold_rise_1, dyn_threshold_rise_2, dyn_threshold_fall_2, dyn_threshold_rise_3, dyn_threshold_fall_3, level_error_0, startup_time, off_current_27c, quiescent_current, ldo_step_deviation). Each of them is on the list of unmet figures below.
 
 ## Specification
 
@@ -44,12 +44,12 @@ Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_
 | loop_width_3: H3 bottom loop width | V | 0.3 | 0.25 .. 0.35 | 0.26 / 0.306 / 0.31 | 0.3072 / 0.002441 | pass | 0.258 / 0.306 / 0.31 | 0.3076 / 0.002647 | pass |
 | loop_ratio_2: H2 / mean(H1, H3) |  | - | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9989 / 0.009807 | pass | 0.9967 / 0.9967 / 1.075 | 1.001 / 0.008253 | pass |
 | triangle_levels_reached: all four levels on every half-period |  | - | 1 .. 1 | 1 / 1 / 1 | - | pass | 1 / 1 / 1 | - | pass |
-| dyn_threshold_rise_1: Vth1+ at 6.7 MHz | V | 2.67 | 2.52 .. 3.17 (rev.) | 2.808 / 2.866 / 2.97 | - | pass | 2.842 / 2.915 / 3.044 | - | pass |
-| dyn_threshold_fall_1: Vth1- at 6.7 MHz | V | 2.33 | 1.7 .. 2.48 (rev.) | 1.938 / 1.98 / 2.043 | - | pass | 1.89 / 1.928 / 1.983 | - | pass |
-| dyn_threshold_rise_2: Vth2+ at 6.7 MHz | V | 1.63 | 1.48 .. 2.13 (rev.) | 1.812 / 1.872 / 1.966 | - | pass | 1.869 / 1.955 / 2.066 | - | pass |
-| dyn_threshold_fall_2: Vth2- at 6.7 MHz | V | 1.33 | 0.7 .. 1.48 (rev.) | 0.8558 / 0.9488 / 1.046 | - | pass | 0.7489 / 0.8517 / 0.9578 | - | pass |
-| dyn_threshold_rise_3: Vth3+ at 6.7 MHz | V | 0.64 | 0.49 .. 1.14 (rev.) | 0.8463 / 0.9103 / 0.9977 | - | pass | 0.9286 / 1.004 / 1.056 | - | pass |
-| dyn_threshold_fall_3: Vth3- at 6.7 MHz | V | 0.34 | -0.29 .. 0.49 (rev.) | 0.03037 / 0.1616 / 0.3198 | - | pass | -0.006052 / 0.1235 / 0.2845 | - | pass |
+| dyn_threshold_rise_1: Vth1+ at 6.7 MHz | V | 2.67 | 2.52 .. 2.82 | 2.808 / 2.866 / 2.97 | - | **FAIL** | 2.842 / 2.915 / 3.044 | - | **FAIL** |
+| dyn_threshold_fall_1: Vth1- at 6.7 MHz | V | 2.33 | 2.18 .. 2.48 | 1.938 / 1.98 / 2.043 | - | **FAIL** | 1.89 / 1.928 / 1.983 | - | **FAIL** |
+| dyn_threshold_rise_2: Vth2+ at 6.7 MHz | V | 1.63 | 1.48 .. 1.78 | 1.812 / 1.872 / 1.966 | - | **FAIL** | 1.869 / 1.955 / 2.066 | - | **FAIL** |
+| dyn_threshold_fall_2: Vth2- at 6.7 MHz | V | 1.33 | 1.18 .. 1.48 | 0.8558 / 0.9488 / 1.046 | - | **FAIL** | 0.7489 / 0.8517 / 0.9578 | - | **FAIL** |
+| dyn_threshold_rise_3: Vth3+ at 6.7 MHz | V | 0.64 | 0.49 .. 0.79 | 0.8463 / 0.9103 / 0.9977 | - | **FAIL** | 0.9286 / 1.004 / 1.056 | - | **FAIL** |
+| dyn_threshold_fall_3: Vth3- at 6.7 MHz | V | 0.34 | 0.19 .. 0.49 | 0.03037 / 0.1616 / 0.3198 | - | **FAIL** | -0.006052 / 0.1235 / 0.2845 | - | **FAIL** |
 | level_error_3: output level 3 V, error 50 ns after a step | V | - | <= 0.02 | 8.252e-12 / 9.02e-07 / 3.341e-06 | 8.977e-07 / 1.101e-08 | pass | 6.378e-08 / 4.193e-05 / 4.759e-05 | 4.152e-05 / 8.637e-08 | pass |
 | level_error_2: output level 2 V, error 50 ns after a step | V | - | <= 0.02 | 5.985e-11 / 0.006404 / 0.007156 | 0.006275 / 0.004347 | pass | 8.43e-08 / 0.007962 / 0.00883 | 0.008853 / 0.001926 | pass |
 | level_error_1: output level 1 V, error 50 ns after a step | V | - | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 0.004916 / 0.003255 | pass | 6.141e-07 / 0.006743 / 0.00734 | 0.006202 / 0.002139 | pass |
@@ -66,14 +66,67 @@ Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_
 | ldo_phase_margin: LDO phase margin, load -1..+1 mA | deg | - | >= 45 | 72.94 / 74.5 / 75.57 | 75.11 / 0.7909 | pass | 70.28 / 71.9 / 73.15 | 72.63 / 0.9033 | pass |
 | area: area of blquad (layout boundary) | um2 | - | <= 2e+04 | 1.855e+04 / 1.855e+04 / 1.855e+04 | - | pass | 1.855e+04 / 1.855e+04 / 1.855e+04 | - | pass |
 
-Revised limits (once, at the first milestone, from hand analysis):
+## Unmet figures
 
-- **dyn_threshold_rise_1**: limit revised from 2.52 .. 2.82 to 2.52 .. 3.17: hand analysis (blquad/qst/sizing.py: EKV fit, ramp_threshold + chain_delay): on a 1 V span with Vtn 0.63 V the comparator trips at nA currents; at 40 mV/ns the ramp must raise the stack current ~3 decades before the output slews, so the 6.7 MHz threshold lies 0.21-0.35 V past the DC one (worst ss/-40 C); the reference's 90 nm devices (Vt 0.26 V) are in strong inversion there. Tolerance kept at 0.15 V around the predicted worst case: ref-0.15 .. ref+0.35+0.15
-- **dyn_threshold_fall_1**: limit revised from 2.18 .. 2.48 to 1.7 .. 2.48: same hand analysis, falling input (PMOS stack, weaker and with |Vtp| 0.70 V at ss/-40 C): predicted 0.30-0.48 V before the DC threshold; tolerance 0.15 V around it: ref-0.48-0.15 .. ref+0.15
-- **dyn_threshold_rise_2**: limit revised from 1.48 .. 1.78 to 1.48 .. 2.13: hand analysis (blquad/qst/sizing.py: EKV fit, ramp_threshold + chain_delay): on a 1 V span with Vtn 0.63 V the comparator trips at nA currents; at 40 mV/ns the ramp must raise the stack current ~3 decades before the output slews, so the 6.7 MHz threshold lies 0.21-0.35 V past the DC one (worst ss/-40 C); the reference's 90 nm devices (Vt 0.26 V) are in strong inversion there. Tolerance kept at 0.15 V around the predicted worst case: ref-0.15 .. ref+0.35+0.15
-- **dyn_threshold_fall_2**: limit revised from 1.18 .. 1.48 to 0.7 .. 1.48: same hand analysis, falling input (PMOS stack, weaker and with |Vtp| 0.70 V at ss/-40 C): predicted 0.30-0.48 V before the DC threshold; tolerance 0.15 V around it: ref-0.48-0.15 .. ref+0.15
-- **dyn_threshold_rise_3**: limit revised from 0.49 .. 0.79 to 0.49 .. 1.14: hand analysis (blquad/qst/sizing.py: EKV fit, ramp_threshold + chain_delay): on a 1 V span with Vtn 0.63 V the comparator trips at nA currents; at 40 mV/ns the ramp must raise the stack current ~3 decades before the output slews, so the 6.7 MHz threshold lies 0.21-0.35 V past the DC one (worst ss/-40 C); the reference's 90 nm devices (Vt 0.26 V) are in strong inversion there. Tolerance kept at 0.15 V around the predicted worst case: ref-0.15 .. ref+0.35+0.15
-- **dyn_threshold_fall_3**: limit revised from 0.19 .. 0.49 to -0.29 .. 0.49: same hand analysis, falling input (PMOS stack, weaker and with |Vtp| 0.70 V at ss/-40 C): predicted 0.30-0.48 V before the DC threshold; tolerance 0.15 V around it: ref-0.48-0.15 .. ref+0.15
+The list `blquad/unmet.yaml` (printed by `make unmet`, last in CI): every row that fails in a run, its worst figure there and how many attempts are recorded; what each attempt tried and measured, and the analysis so far, are in the list.
+
+| row | limit | run | worst figure | failing corners | attempts |
+|---|---|---|---|---|---|
+| threshold_rise_1 | 2.62 .. 2.72 V | release | 2.62 | 4 (3 unmeasured) | 4 |
+| threshold_rise_1 | 2.62 .. 2.72 V | release_extracted | 2.62 | 4 (3 unmeasured) | 4 |
+| threshold_fall_1 | 2.28 .. 2.38 V | release | 2.378 | 4 (4 unmeasured) | 4 |
+| threshold_fall_1 | 2.28 .. 2.38 V | release_extracted | 2.378 | 3 (3 unmeasured) | 4 |
+| threshold_rise_2 | 1.58 .. 1.68 V | release | 1.675 | 4 (4 unmeasured) | 4 |
+| threshold_rise_2 | 1.58 .. 1.68 V | release_extracted | 1.675 | 3 (3 unmeasured) | 4 |
+| threshold_fall_2 | 1.28 .. 1.38 V | release | 1.378 | 4 (4 unmeasured) | 4 |
+| threshold_fall_2 | 1.28 .. 1.38 V | release_extracted | 1.378 | 3 (3 unmeasured) | 4 |
+| threshold_rise_3 | 0.59 .. 0.69 V | release | 0.675 | 4 (4 unmeasured) | 4 |
+| threshold_rise_3 | 0.59 .. 0.69 V | release_extracted | 0.365 | 4 (3 unmeasured) | 4 |
+| threshold_fall_3 | 0.29 .. 0.39 V | release | 0.4222 | 4 (3 unmeasured) | 4 |
+| threshold_fall_3 | 0.29 .. 0.39 V | release_extracted | 0.4219 | 4 (2 unmeasured) | 4 |
+| loop_width_1 | 0.25 .. 0.35 V | release | 0.3181 | 4 (4 unmeasured) | 4 |
+| loop_width_1 | 0.25 .. 0.35 V | release_extracted | 0.3181 | 3 (3 unmeasured) | 4 |
+| loop_width_2 | 0.25 .. 0.35 V | release | 0.3162 | 4 (4 unmeasured) | 4 |
+| loop_width_2 | 0.25 .. 0.35 V | release_extracted | 0.3162 | 3 (3 unmeasured) | 4 |
+| loop_width_3 | 0.25 .. 0.35 V | release | 0.2095 | 4 (2 unmeasured) | 4 |
+| loop_width_3 | 0.25 .. 0.35 V | release_extracted | 0.03 | 4 (1 unmeasured) | 4 |
+| loop_ratio_2 | 0.85 .. 1.15  | release | 1.185 | 4 (4 unmeasured) | 4 |
+| loop_ratio_2 | 0.85 .. 1.15  | release_extracted | 1.825 | 4 (2 unmeasured) | 4 |
+| triangle_levels_reached | 1 .. 1  | release | 0 | 1 (0 unmeasured) | 0 |
+| triangle_levels_reached | 1 .. 1  | release_extracted | 0 | 1 (0 unmeasured) | 0 |
+| dyn_threshold_rise_1 | 2.52 .. 2.82 V | schematic | 2.97 | 8 (0 unmeasured) | 4 |
+| dyn_threshold_rise_1 | 2.52 .. 2.82 V | extracted | 3.044 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_rise_1 | 2.52 .. 2.82 V | release | 3.319 | 1 (0 unmeasured) | 4 |
+| dyn_threshold_rise_1 | 2.52 .. 2.82 V | release_extracted | 3.34 | 2 (0 unmeasured) | 4 |
+| dyn_threshold_fall_1 | 2.18 .. 2.48 V | schematic | 1.938 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_fall_1 | 2.18 .. 2.48 V | extracted | 1.89 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_fall_1 | 2.18 .. 2.48 V | release | -0.5137 | 1 (0 unmeasured) | 4 |
+| dyn_threshold_rise_2 | 1.48 .. 1.78 V | schematic | 1.966 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_rise_2 | 1.48 .. 1.78 V | extracted | 2.066 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_rise_2 | 1.48 .. 1.78 V | release_extracted | 2.149 | 1 (0 unmeasured) | 4 |
+| dyn_threshold_fall_2 | 1.18 .. 1.48 V | schematic | 0.8558 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_fall_2 | 1.18 .. 1.48 V | extracted | 0.7489 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_fall_2 | 1.18 .. 1.48 V | release | 0.8104 | 1 (1 unmeasured) | 4 |
+| dyn_threshold_fall_2 | 1.18 .. 1.48 V | release_extracted | 0.6915 | 2 (1 unmeasured) | 4 |
+| dyn_threshold_rise_3 | 0.49 .. 0.79 V | schematic | 0.9977 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_rise_3 | 0.49 .. 0.79 V | extracted | 1.056 | 10 (0 unmeasured) | 4 |
+| dyn_threshold_rise_3 | 0.49 .. 0.79 V | release_extracted | 1.162 | 2 (0 unmeasured) | 4 |
+| dyn_threshold_fall_3 | 0.19 .. 0.49 V | schematic | 0.03037 | 6 (0 unmeasured) | 4 |
+| dyn_threshold_fall_3 | 0.19 .. 0.49 V | extracted | -0.006052 | 8 (0 unmeasured) | 4 |
+| dyn_threshold_fall_3 | 0.19 .. 0.49 V | release | -0.03412 | 1 (1 unmeasured) | 4 |
+| dyn_threshold_fall_3 | 0.19 .. 0.49 V | release_extracted | -0.05193 | 1 (1 unmeasured) | 4 |
+| level_error_0 | <= 0.02 V | release | 0.9469 | 1 (0 unmeasured) | 0 |
+| level_error_0 | <= 0.02 V | release_extracted | 0.9466 | 1 (0 unmeasured) | 0 |
+| startup_time | <= 2e-07 s | release | 1.127e-07 | 4 (4 unmeasured) | 1 |
+| startup_time | <= 2e-07 s | release_extracted | 1.839e-07 | 1 (1 unmeasured) | 1 |
+| off_current_27c | <= 1e-09 A | release | 1.302e-09 | 1 (0 unmeasured) | 3 |
+| off_current_27c | <= 1e-09 A | release_extracted | 1.302e-09 | 1 (0 unmeasured) | 3 |
+| quiescent_current | <= 0.0005 A | release | 0.0004935 | 4 (4 unmeasured) | 1 |
+| quiescent_current | <= 0.0005 A | release_extracted | 0.000492 | 1 (1 unmeasured) | 1 |
+| ldo_step_deviation | <= 0.25 V | release | 0.2673 | 4 (0 unmeasured) | 4 |
+| ldo_step_deviation | <= 0.25 V | release_extracted | 0.2959 | 4 (0 unmeasured) | 4 |
+
+- Not built: **ternary_current_mode_schmitt**: the symmetric ternary current-mode Schmitt inverter (the brief's later option) Missing: cell (sizing, netlist), spec rows and benches, layout with DRC/LVS, extracted sign-off.
 
 ## Transfer curve
 
@@ -109,7 +162,7 @@ Revised limits (once, at the first milestone, from hand analysis):
 Substrate bulks move the upper loops' thresholds by 74-150 mV (body effect), against a +-50 mV window; the isolated wells cost area (about 3 um of ring per side per well).
 
 
-**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the input travels past the DC threshold before the output moves (hand analysis below; the measured 6.7 MHz thresholds are in the table). All four levels were reached on every half-period at 10 of 10 corners of run `schematic`. The 6.7 MHz thresholds carry revised (widened) limits, marked (rev.) in the table.
+**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the input travels past the DC threshold before the output moves (hand analysis below; the measured 6.7 MHz thresholds are in the table). All four levels were reached on every half-period at 10 of 10 corners of run `schematic`.
 
 ## Hand analysis against simulation
 
@@ -305,7 +358,7 @@ The block is 143.45 x 129.30 um = **18548 um2** (prBoundary); sub-cells 15383 um
 
 Layout flattened and extracted by Magic (C on every net, a resistor network on each cell's power nets, resistors under 1 ohm merged, capacitors under 0.01 fF dropped), the same benches re-run on the extracted netlist (run `extracted`) against run `schematic`. min/typ/max over the corners both runs share; typ is tt 27 C; shift = extracted - schematic.
 
-- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.2, vin 51.2, largest internal net 17.9; extraction 1.0 s wall
+- `qst`: 79 devices (parallel fingers merged), 169 R on vdd3, vdd2, vdd1, vout, 555 C on 222 nodes; 36 floating conductors tied to ground; total C 645.8 fF; port net C (fF): vss 380.6, vdd2 177.4, vdd3 170.1, vdd1 163.9, vout 69.2, vin 51.2, largest internal net 17.9; extraction 0.7 s wall
 - `ldo_2v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.3, out 538.6, vdd33 277.0, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 1.9 s wall
 - `ldo_1v0`: 138 devices (parallel fingers merged), 141 R on vdd33, out, 761 C on 198 nodes; 29 floating conductors tied to ground; total C 1438.0 fF; port net C (fF): vss 805.3, out 538.6, vdd33 277.0, enb 75.9, en 35.8, vref 26.5, pgn 25.7, fb 22.3, largest internal net 183.5; extraction 2.2 s wall
 - `blquad`: 399 devices (parallel fingers merged), 408 R on vdd33, vdd3, vdd3q, vdd2, vdd1, vout, 2329 C on 627 nodes; 124 floating conductors tied to ground; total C 3874.9 fF; port net C (fF): vss 2173.5, vdd2 771.5, vdd1 769.9, vdd33 633.1, dw_5242_11460# 133.1, vout 108.3, vdd3 95.6, vin 51.9, en 5.4, largest internal net 195.4; extraction 5.1 s wall
@@ -323,12 +376,12 @@ Layout flattened and extracted by Magic (C on every net, a resistor network on e
 | loop_width_3 | V | 0.25 .. 0.35 | 0.26 / 0.306 / 0.31 | 0.258 / 0.306 / 0.31 | -6.948e-09 | -0.002 | - | 0.3072 / 0.002441 | 0.3076 / 0.002647 | pass |
 | loop_ratio_2 |  | 0.85 .. 1.15 | 0.9935 / 0.9967 / 1.075 | 0.9967 / 0.9967 / 1.075 | -1.503e-07 | -0.006581 | - | 0.9989 / 0.009807 | 1.001 / 0.008253 | pass |
 | triangle_levels_reached |  | 1 .. 1 | 1 / 1 / 1 | 1 / 1 / 1 | 0 | 0 | - | - | - | pass |
-| dyn_threshold_rise_1 | V | 2.52 .. 3.17 | 2.808 / 2.866 / 2.97 | 2.842 / 2.915 / 3.044 | 0.04884 | 0.07397 | 1.215 | - | - | pass |
-| dyn_threshold_fall_1 | V | 1.7 .. 2.48 | 1.938 / 1.98 / 2.043 | 1.89 / 1.928 / 1.983 | -0.05277 | -0.06288 | 1.313 | - | - | pass |
-| dyn_threshold_rise_2 | V | 1.48 .. 2.13 | 1.812 / 1.872 / 1.966 | 1.869 / 1.955 / 2.066 | 0.0828 | 0.09993 | 2.06 | - | - | pass |
-| dyn_threshold_fall_2 | V | 0.7 .. 1.48 | 0.8558 / 0.9488 / 1.046 | 0.7489 / 0.8517 / 0.9578 | -0.0971 | -0.1069 | 2.415 | - | - | pass |
-| dyn_threshold_rise_3 | V | 0.49 .. 1.14 | 0.8463 / 0.9103 / 0.9977 | 0.9286 / 1.004 / 1.056 | 0.09375 | 0.1235 | 2.332 | - | - | pass |
-| dyn_threshold_fall_3 | V | -0.29 .. 0.49 | 0.03037 / 0.1616 / 0.3198 | -0.006052 / 0.1235 / 0.2845 | -0.03811 | -0.04331 | 0.948 | - | - | pass |
+| dyn_threshold_rise_1 | V | 2.52 .. 2.82 | 2.808 / 2.866 / 2.97 | 2.842 / 2.915 / 3.044 | 0.04884 | 0.07397 | 1.215 | - | - | **FAIL** |
+| dyn_threshold_fall_1 | V | 2.18 .. 2.48 | 1.938 / 1.98 / 2.043 | 1.89 / 1.928 / 1.983 | -0.05277 | -0.06288 | 1.313 | - | - | **FAIL** |
+| dyn_threshold_rise_2 | V | 1.48 .. 1.78 | 1.812 / 1.872 / 1.966 | 1.869 / 1.955 / 2.066 | 0.0828 | 0.09993 | 2.06 | - | - | **FAIL** |
+| dyn_threshold_fall_2 | V | 1.18 .. 1.48 | 0.8558 / 0.9488 / 1.046 | 0.7489 / 0.8517 / 0.9578 | -0.0971 | -0.1069 | 2.415 | - | - | **FAIL** |
+| dyn_threshold_rise_3 | V | 0.49 .. 0.79 | 0.8463 / 0.9103 / 0.9977 | 0.9286 / 1.004 / 1.056 | 0.09375 | 0.1235 | 2.332 | - | - | **FAIL** |
+| dyn_threshold_fall_3 | V | 0.19 .. 0.49 | 0.03037 / 0.1616 / 0.3198 | -0.006052 / 0.1235 / 0.2845 | -0.03811 | -0.04331 | 0.948 | - | - | **FAIL** |
 | level_error_3 | V | <= 0.02 | 8.252e-12 / 9.02e-07 / 3.341e-06 | 6.378e-08 / 4.193e-05 / 4.759e-05 | 4.103e-05 | 4.424e-05 | - | 8.977e-07 / 1.101e-08 | 4.152e-05 / 8.637e-08 | pass |
 | level_error_2 | V | <= 0.02 | 5.985e-11 / 0.006404 / 0.007156 | 8.43e-08 / 0.007962 / 0.00883 | 0.001558 | 0.001674 | - | 0.006275 / 0.004347 | 0.008853 / 0.001926 | pass |
 | level_error_1 | V | <= 0.02 | 1.151e-12 / 0.004376 / 0.005003 | 6.141e-07 / 0.006743 / 0.00734 | 0.002367 | 0.002475 | - | 0.004916 / 0.003255 | 0.006202 / 0.002139 | pass |
