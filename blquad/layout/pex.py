@@ -131,6 +131,7 @@ def conform_ports(netlist: Path, cell: str, ports: list[str]) -> None:
 
 
 PORT_R = 1e-3                    # ohm: a port attached to its net's resistor network
+TIE_RESISTORS = ("Rfloat", "Rport_")   # names of attach_ports' and tie_floating's resistors: not the layout's
 
 
 def attach_ports(netlist: Path, cell: str, ext_dir: Path) -> list[str]:
@@ -184,7 +185,6 @@ def tie_floating(netlist: Path, cell: str) -> int:
 
 
 NETWORK_NODE = re.compile(r"^(?P<net>[^.\s]+)\.[nt]\d+$")     # Magic's <net>.t<k> / <net>.n<k>
-TIE_RESISTORS = ("Rfloat", "Rport_")                             # this module's, not the layout's
 WL_ROUNDS = 4                   # neighbourhood refinements that tell a network's nodes apart
 
 
@@ -251,11 +251,10 @@ def canonical_order(netlist: Path, cell: str) -> None:
     iteration at a marginal point depends on the matrix order (the extracted qst's DC sweep at
     ss/-40 C failed with one numbering and passed with another).  Network nodes are renamed
     (_canonical_names), parasitics sorted and numbered; devices keep Magic's order."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    lines = text.splitlines()
+    body = subckt_bodies(netlist)[cell.lower()]
+    lines = re.sub(r"\n\+", " ", netlist.read_text()).splitlines()
     start = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", l, re.I))
     end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
-    body = [l.split() for l in lines[start + 1:end] if l.strip() and not l.startswith("*")]
     names = _canonical_names(body)
     rename = lambda words: [words[0]] + [names.get(w, w) for w in words[1:]]
     devices = [rename(w) for w in body if w[0][0] not in "rRcC"]
@@ -360,7 +359,7 @@ def stats(netlist: Path, cell: str) -> PexStats:
     total_c = 0.0
     for words in elements:
         kind = words[0][0].upper()
-        if words[0].startswith(("Rfloat", "Rport_")):       # tie_floating's and attach_ports', not the layout's
+        if words[0].startswith(TIE_RESISTORS):
             continue
         if kind in "RC":
             a, b, value = words[1], words[2], spice_number(words[3])
