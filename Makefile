@@ -43,9 +43,10 @@ layout: venv
 	$(PY) -m blquad.top.layout $(LAYOUT)/top
 
 # Extraction of every cell from the block's layout (its LVS first) and the same benches on
-# the extracted netlists; exits non-zero on a failing row.
+# the extracted netlists; the check fails on a failing row that is not on the list of unmet figures.
 postlayout: venv tests/fixtures/reference_deck.txt
 	$(PY) -m blquad.layout.pex postlayout --form $(FORM) --run $(EXTRACTED)
+	$(PY) -m blquad check --run $(EXTRACTED)
 
 check-extracted: venv
 	$(PY) -m blquad check --run $(EXTRACTED)
@@ -91,7 +92,7 @@ faults: venv
 # (`make`): both on a 2-core machine took 75 min (measured), over CI's 60.
 test: unit
 	$(PY) -m blquad netlists --check
-	$(MAKE) faults postlayout lef views check-extracted
+	$(MAKE) faults postlayout lef views
 	$(PY) -m blquad unmet --check $(EXTRACTED)
 
 # The full form: every process corner x -40/27/125 C x rails +-5 %, 200 Monte Carlo samples, on

@@ -251,9 +251,9 @@ def write(run: str = "schematic") -> Path:
         "spans (one sizing: each sees its own rails as bulks). The reference's 4:1 pass-transistor mux "
         "cannot work on these devices (a comparator's decision swings 1 V, too little to turn a pass "
         "device on and off); here each decision is translated to 0-3 V logic by cascode-voltage-switch "
-        "level shifters, decoded by a NAND/NOR pair so exactly one of four switches (PMOS to vdd3 and "
-        "vdd2, NMOS to vdd1 and vss) drives vout, each with at least 2 V of gate drive. No static "
-        "current path. For speed each comparator drives its first level shifter directly, and a skewed "
+        "level shifters, decoded by a NAND/NOR pair that selects one of four switches (PMOS to vdd3 and "
+        "vdd2, NMOS to vdd1 and vss) drives vout, each with at least 2 V of gate drive. For speed "
+        "each comparator drives its first level shifter directly, and a skewed "
         "span inverter on the shifter's other input: a rising input leaves the comparator at its output, "
         "a falling one first at its inner node ps (P1 winning over the feedback P3), nanoseconds earlier, "
         "so each shifter reads the node that moves first for the edge it carries (blquad/qst/netlist.py).",
@@ -261,8 +261,8 @@ def write(run: str = "schematic") -> Path:
         "**Bulks.** NMOS bulks sit in isolated p-wells (nBuLay under an n-well ring) at each span's low rail, "
         "PMOS n-wells at its high rail. Measured with the same sizes and every NMOS bulk on the substrate:",
         "", report.bulk_study(), "",
-        "**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak "
-        "inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the "
+        "**Speed.** On a 1 V span every comparator trips in weak inversion (threshold voltages per "
+        "corner in the hand-analysis table below), where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the "
         "input travels past the DC threshold before the output moves (hand analysis below; the "
         f"measured 6.7 MHz thresholds are in the table). {levels_reached_text(run, verdicts)}",
         "",

@@ -626,9 +626,7 @@ def main(argv=None) -> int:
             run = args.run or extracted_run("schematic" if args.form == "short" else "release")
             for name, n in postlayout(run, args.form == "short", args.cells.split(",")).items():
                 print(f"{name}: {n}")
-            verdicts = [v for v in spec.check(run) if v.ok is not None]
-            print(spec.report(verdicts))
-            return 1 if spec.failed(verdicts) else 0
+            print(f"judge the figures with `python -m blquad check --run {run}`")
         else:
             print(comparison_markdown(compare(args.base, args.run or extracted_run(args.base))))
     except (PexError, pdk.PdkError) as err:

@@ -76,5 +76,5 @@ def bulk_study(corners=("tt", "ss_m40C", "ff_125C"), mc_samples: int = 10) -> st
              for c in design if c in study for k in (1, 2) for d in ("rise", "fall")]
     lines += ["", f"Substrate bulks move the upper loops' thresholds by {1e3 * min(moves):.0f}-"
                   f"{1e3 * max(moves):.0f} mV (body effect), against a +-50 mV window; the isolated wells "
-                  "cost area (about 3 um of ring per side per well)."]
+                  "cost area (an n-well ring over nBuLay around each well: blquad/layout/devices.py)."]
     return "\n".join(lines) + "\n"

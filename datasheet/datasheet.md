@@ -144,7 +144,7 @@ The list `blquad/unmet.yaml` (printed by `make unmet`, last in CI): every row th
 
 ## Design decisions
 
-**Architecture.** Three identical six-transistor Schmitt comparators on the 3-2, 2-1 and 1-0 V spans (one sizing: each sees its own rails as bulks). The reference's 4:1 pass-transistor mux cannot work on these devices (a comparator's decision swings 1 V, too little to turn a pass device on and off); here each decision is translated to 0-3 V logic by cascode-voltage-switch level shifters, decoded by a NAND/NOR pair so exactly one of four switches (PMOS to vdd3 and vdd2, NMOS to vdd1 and vss) drives vout, each with at least 2 V of gate drive. No static current path. For speed each comparator drives its first level shifter directly, and a skewed span inverter on the shifter's other input: a rising input leaves the comparator at its output, a falling one first at its inner node ps (P1 winning over the feedback P3), nanoseconds earlier, so each shifter reads the node that moves first for the edge it carries (blquad/qst/netlist.py).
+**Architecture.** Three identical six-transistor Schmitt comparators on the 3-2, 2-1 and 1-0 V spans (one sizing: each sees its own rails as bulks). The reference's 4:1 pass-transistor mux cannot work on these devices (a comparator's decision swings 1 V, too little to turn a pass device on and off); here each decision is translated to 0-3 V logic by cascode-voltage-switch level shifters, decoded by a NAND/NOR pair that selects one of four switches (PMOS to vdd3 and vdd2, NMOS to vdd1 and vss) drives vout, each with at least 2 V of gate drive. For speed each comparator drives its first level shifter directly, and a skewed span inverter on the shifter's other input: a rising input leaves the comparator at its output, a falling one first at its inner node ps (P1 winning over the feedback P3), nanoseconds earlier, so each shifter reads the node that moves first for the edge it carries (blquad/qst/netlist.py).
 
 **Bulks.** NMOS bulks sit in isolated p-wells (nBuLay under an n-well ring) at each span's low rail, PMOS n-wells at its high rail. Measured with the same sizes and every NMOS bulk on the substrate:
 
@@ -159,10 +159,10 @@ The list `blquad/unmet.yaml` (printed by `make unmet`, last in CI): every row th
 | substrate bulks (study) | ff_125C | 2.781 | 2.495 | 1.727 | 1.435 | 0.647 | 0.387 |
 | substrate bulks (study) | MC 10 samples: worst threshold sigma | 3.2 mV | | | | | |
 
-Substrate bulks move the upper loops' thresholds by 74-150 mV (body effect), against a +-50 mV window; the isolated wells cost area (about 3 um of ring per side per well).
+Substrate bulks move the upper loops' thresholds by 74-150 mV (body effect), against a +-50 mV window; the isolated wells cost area (an n-well ring over nBuLay around each well: blquad/layout/devices.py).
 
 
-**Speed.** With Vtn 0.63 V and |Vtp| 0.65 V on a 1 V span every comparator trips in weak inversion, where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the input travels past the DC threshold before the output moves (hand analysis below; the measured 6.7 MHz thresholds are in the table). All four levels were reached on every half-period at 10 of 10 corners of run `schematic`.
+**Speed.** On a 1 V span every comparator trips in weak inversion (threshold voltages per corner in the hand-analysis table below), where the output device conducts nA; on the 40 mV/ns ramp of the 6.7 MHz triangle the input travels past the DC threshold before the output moves (hand analysis below; the measured 6.7 MHz thresholds are in the table). All four levels were reached on every half-period at 10 of 10 corners of run `schematic`.
 
 ## Hand analysis against simulation
 
