@@ -149,8 +149,9 @@ def gate_problems(data: dict, runs: dict[str, list[spec.Verdict]], release: dict
     for run, failing in seen.items():
         kind = "(d)" if run in release and run not in runs else "(a)"
         for rid in sorted(set(failing) - listed(data, run)):
-            problems.append(f"{kind} {rid}: fails in run {run} ({', '.join(failing[rid].corners) or 'unmeasured'}) "
-                            "and is not on the list")
+            corners = failing[rid].corners
+            at = f"{len(corners)} corner(s): {', '.join(corners[:3])}{', ...' if len(corners) > 3 else ''}"
+            problems.append(f"{kind} {rid}: fails in run {run} at {at} and is not on the list")
     for item in data["items"]:
         if not item.get("missing"):
             problems.append(f"{item['id']}: an unbuilt item that names nothing missing")

@@ -27,7 +27,7 @@ IHP SG13G2, thick-oxide devices only (sg13_hv_nmos / sg13_hv_pmos). Inverting fo
 
 Load 100 fF on vout in every bench. Corners in CI: tt_27C, ss_m40C, ff_125C, sf_27C, fs_27C; release: every process (tt ss ff sf fs) x -40/27/125 C x rails 0.95/1.00/1.05. Monte Carlo: `mos_tt_mismatch`, fixed seeds; trigger and LDOs 30 samples (CI) / 200 (release), the block as stated in its section; MC rows are judged at mean +- 3 sigma unless marked per sample. At a supply scale s != 1 thresholds and levels are divided by s (they are set by the rails). The table's min/max cover every corner of the run; typ is tt 27 C.
 
-**Coverage.** The table below measured run `schematic` at 11 corners (ff_125C, ff_27C, fs_125C, fs_27C, sf_125C, sf_27C, ss_125C, ss_27C, ss_m40C, tt_125C, tt_27C). The full form over the operating conditions above (`make release`, report `datasheet/release.txt`) says: run `release`: 20 failing row(s) (threshold_rise_1, threshold_fall_1, threshold_rise_2, threshold_fall_2, threshold_rise_3, threshold_fall_3, loop_width_1, loop_width_2, loop_width_3, loop_ratio_2, triangle_levels_reached, dyn_threshold_rise_1, dyn_threshold_fall_1, dyn_threshold_fall_2, dyn_threshold_fall_3, level_error_0, startup_time, off_current_27c, quiescent_current, ldo_step_deviation); run `release_extracted`: 21 failing row(s) (threshold_rise_1, threshold_fall_1, threshold_rise_2, threshold_fall_2, threshold_rise_3, threshold_fall_3, loop_width_1, loop_width_2, loop_width_3, loop_ratio_2, triangle_levels_reached, dyn_threshold_rise_1, dyn_threshold_rise_2, dyn_threshold_fall_2, dyn_threshold_rise_3, dyn_threshold_fall_3, level_error_0, startup_time, off_current_27c, quiescent_current, ldo_step_deviation). Each of them is on the list of unmet figures below.
+**Coverage.** The table below measured run `schematic` at 11 corners (ff_125C, ff_27C, fs_125C, fs_27C, sf_125C, sf_27C, ss_125C, ss_27C, ss_m40C, tt_125C, tt_27C). The full form over the operating conditions above (`make release`, report `datasheet/release.txt`) says: run `release`: 22 failing row(s) (threshold_rise_1, threshold_fall_1, threshold_rise_2, threshold_fall_2, threshold_rise_3, threshold_fall_3, loop_width_1, loop_width_2, loop_width_3, loop_ratio_2, triangle_levels_reached, dyn_threshold_rise_1, dyn_threshold_fall_1, dyn_threshold_rise_2, dyn_threshold_fall_2, dyn_threshold_rise_3, dyn_threshold_fall_3, level_error_0, startup_time, off_current_27c, quiescent_current, ldo_step_deviation); run `release_extracted`: 23 failing row(s) (threshold_rise_1, threshold_fall_1, threshold_rise_2, threshold_fall_2, threshold_rise_3, threshold_fall_3, loop_width_1, loop_width_2, loop_width_3, loop_ratio_2, triangle_levels_reached, dyn_threshold_rise_1, dyn_threshold_fall_1, dyn_threshold_rise_2, dyn_threshold_fall_2, dyn_threshold_rise_3, dyn_threshold_fall_3, level_error_3, level_error_2, level_error_1, level_error_0, off_current_27c, ldo_step_deviation). Each of them is on the list of unmet figures below.
 
 ## Specification
 
@@ -72,59 +72,63 @@ The list `blquad/unmet.yaml` (printed by `make unmet`, last in CI): every row th
 
 | row | limit | run | worst figure | failing corners | attempts |
 |---|---|---|---|---|---|
-| threshold_rise_1 | 2.62 .. 2.72 V | release | 2.62 | 4 (3 unmeasured) | 4 |
+| threshold_rise_1 | 2.62 .. 2.72 V | release | 2.62 | 3 (2 unmeasured) | 4 |
 | threshold_rise_1 | 2.62 .. 2.72 V | release_extracted | 2.62 | 4 (3 unmeasured) | 4 |
-| threshold_fall_1 | 2.28 .. 2.38 V | release | 2.378 | 4 (4 unmeasured) | 4 |
+| threshold_fall_1 | 2.28 .. 2.38 V | release | 2.378 | 2 (2 unmeasured) | 4 |
 | threshold_fall_1 | 2.28 .. 2.38 V | release_extracted | 2.378 | 3 (3 unmeasured) | 4 |
-| threshold_rise_2 | 1.58 .. 1.68 V | release | 1.675 | 4 (4 unmeasured) | 4 |
+| threshold_rise_2 | 1.58 .. 1.68 V | release | 1.675 | 2 (2 unmeasured) | 4 |
 | threshold_rise_2 | 1.58 .. 1.68 V | release_extracted | 1.675 | 3 (3 unmeasured) | 4 |
-| threshold_fall_2 | 1.28 .. 1.38 V | release | 1.378 | 4 (4 unmeasured) | 4 |
+| threshold_fall_2 | 1.28 .. 1.38 V | release | 1.378 | 2 (2 unmeasured) | 4 |
 | threshold_fall_2 | 1.28 .. 1.38 V | release_extracted | 1.378 | 3 (3 unmeasured) | 4 |
-| threshold_rise_3 | 0.59 .. 0.69 V | release | 0.675 | 4 (4 unmeasured) | 4 |
-| threshold_rise_3 | 0.59 .. 0.69 V | release_extracted | 0.365 | 4 (3 unmeasured) | 4 |
-| threshold_fall_3 | 0.29 .. 0.39 V | release | 0.4222 | 4 (3 unmeasured) | 4 |
-| threshold_fall_3 | 0.29 .. 0.39 V | release_extracted | 0.4219 | 4 (2 unmeasured) | 4 |
-| loop_width_1 | 0.25 .. 0.35 V | release | 0.3181 | 4 (4 unmeasured) | 4 |
+| threshold_rise_3 | 0.59 .. 0.69 V | release | 0.675 | 2 (2 unmeasured) | 4 |
+| threshold_rise_3 | 0.59 .. 0.69 V | release_extracted | 0.3476 | 10 (3 unmeasured) | 4 |
+| threshold_fall_3 | 0.29 .. 0.39 V | release | 0.4222 | 5 (2 unmeasured) | 4 |
+| threshold_fall_3 | 0.29 .. 0.39 V | release_extracted | 0.4219 | 8 (4 unmeasured) | 4 |
+| loop_width_1 | 0.25 .. 0.35 V | release | 0.3181 | 2 (2 unmeasured) | 4 |
 | loop_width_1 | 0.25 .. 0.35 V | release_extracted | 0.3181 | 3 (3 unmeasured) | 4 |
-| loop_width_2 | 0.25 .. 0.35 V | release | 0.3162 | 4 (4 unmeasured) | 4 |
+| loop_width_2 | 0.25 .. 0.35 V | release | 0.3162 | 2 (2 unmeasured) | 4 |
 | loop_width_2 | 0.25 .. 0.35 V | release_extracted | 0.3162 | 3 (3 unmeasured) | 4 |
-| loop_width_3 | 0.25 .. 0.35 V | release | 0.2095 | 4 (2 unmeasured) | 4 |
-| loop_width_3 | 0.25 .. 0.35 V | release_extracted | 0.03 | 4 (1 unmeasured) | 4 |
-| loop_ratio_2 | 0.85 .. 1.15  | release | 1.185 | 4 (4 unmeasured) | 4 |
-| loop_ratio_2 | 0.85 .. 1.15  | release_extracted | 1.825 | 4 (2 unmeasured) | 4 |
+| loop_width_3 | 0.25 .. 0.35 V | release | 0.2095 | 7 (2 unmeasured) | 4 |
+| loop_width_3 | 0.25 .. 0.35 V | release_extracted | 0.03158 | 16 (4 unmeasured) | 4 |
+| loop_ratio_2 | 0.85 .. 1.15  | release | 1.185 | 3 (2 unmeasured) | 4 |
+| loop_ratio_2 | 0.85 .. 1.15  | release_extracted | 1.791 | 11 (4 unmeasured) | 4 |
 | triangle_levels_reached | 1 .. 1  | release | 0 | 1 (0 unmeasured) | 0 |
 | triangle_levels_reached | 1 .. 1  | release_extracted | 0 | 1 (0 unmeasured) | 0 |
 | dyn_threshold_rise_1 | 2.52 .. 2.82 V | schematic | 2.97 | 8 (0 unmeasured) | 4 |
 | dyn_threshold_rise_1 | 2.52 .. 2.82 V | extracted | 3.044 | 10 (0 unmeasured) | 4 |
-| dyn_threshold_rise_1 | 2.52 .. 2.82 V | release | 3.319 | 1 (0 unmeasured) | 4 |
-| dyn_threshold_rise_1 | 2.52 .. 2.82 V | release_extracted | 3.34 | 2 (0 unmeasured) | 4 |
+| dyn_threshold_rise_1 | 2.52 .. 2.82 V | release | 3.319 | 72 (0 unmeasured) | 4 |
+| dyn_threshold_rise_1 | 2.52 .. 2.82 V | release_extracted | 3.34 | 90 (0 unmeasured) | 4 |
 | dyn_threshold_fall_1 | 2.18 .. 2.48 V | schematic | 1.938 | 10 (0 unmeasured) | 4 |
 | dyn_threshold_fall_1 | 2.18 .. 2.48 V | extracted | 1.89 | 10 (0 unmeasured) | 4 |
-| dyn_threshold_fall_1 | 2.18 .. 2.48 V | release | -0.5137 | 1 (0 unmeasured) | 4 |
+| dyn_threshold_fall_1 | 2.18 .. 2.48 V | release | -0.5137 | 90 (0 unmeasured) | 4 |
+| dyn_threshold_fall_1 | 2.18 .. 2.48 V | release_extracted | 1.86 | 89 (0 unmeasured) | 4 |
 | dyn_threshold_rise_2 | 1.48 .. 1.78 V | schematic | 1.966 | 10 (0 unmeasured) | 4 |
 | dyn_threshold_rise_2 | 1.48 .. 1.78 V | extracted | 2.066 | 10 (0 unmeasured) | 4 |
-| dyn_threshold_rise_2 | 1.48 .. 1.78 V | release_extracted | 2.149 | 1 (0 unmeasured) | 4 |
+| dyn_threshold_rise_2 | 1.48 .. 1.78 V | release | 2.021 | 90 (0 unmeasured) | 4 |
+| dyn_threshold_rise_2 | 1.48 .. 1.78 V | release_extracted | 2.149 | 90 (0 unmeasured) | 4 |
 | dyn_threshold_fall_2 | 1.18 .. 1.48 V | schematic | 0.8558 | 10 (0 unmeasured) | 4 |
 | dyn_threshold_fall_2 | 1.18 .. 1.48 V | extracted | 0.7489 | 10 (0 unmeasured) | 4 |
-| dyn_threshold_fall_2 | 1.18 .. 1.48 V | release | 0.8104 | 1 (1 unmeasured) | 4 |
-| dyn_threshold_fall_2 | 1.18 .. 1.48 V | release_extracted | 0.6915 | 2 (1 unmeasured) | 4 |
+| dyn_threshold_fall_2 | 1.18 .. 1.48 V | release | 0.8104 | 90 (1 unmeasured) | 4 |
+| dyn_threshold_fall_2 | 1.18 .. 1.48 V | release_extracted | 0.6915 | 90 (1 unmeasured) | 4 |
 | dyn_threshold_rise_3 | 0.49 .. 0.79 V | schematic | 0.9977 | 10 (0 unmeasured) | 4 |
 | dyn_threshold_rise_3 | 0.49 .. 0.79 V | extracted | 1.056 | 10 (0 unmeasured) | 4 |
-| dyn_threshold_rise_3 | 0.49 .. 0.79 V | release_extracted | 1.162 | 2 (0 unmeasured) | 4 |
+| dyn_threshold_rise_3 | 0.49 .. 0.79 V | release | 1.022 | 90 (0 unmeasured) | 4 |
+| dyn_threshold_rise_3 | 0.49 .. 0.79 V | release_extracted | 1.162 | 90 (0 unmeasured) | 4 |
 | dyn_threshold_fall_3 | 0.19 .. 0.49 V | schematic | 0.03037 | 6 (0 unmeasured) | 4 |
 | dyn_threshold_fall_3 | 0.19 .. 0.49 V | extracted | -0.006052 | 8 (0 unmeasured) | 4 |
-| dyn_threshold_fall_3 | 0.19 .. 0.49 V | release | -0.03412 | 1 (1 unmeasured) | 4 |
-| dyn_threshold_fall_3 | 0.19 .. 0.49 V | release_extracted | -0.05193 | 1 (1 unmeasured) | 4 |
+| dyn_threshold_fall_3 | 0.19 .. 0.49 V | release | -0.03412 | 50 (1 unmeasured) | 4 |
+| dyn_threshold_fall_3 | 0.19 .. 0.49 V | release_extracted | -0.05193 | 64 (1 unmeasured) | 4 |
+| level_error_3 | <= 0.02 V | release_extracted | 4.978e-05 | 1 (1 unmeasured) | 1 |
+| level_error_2 | <= 0.02 V | release_extracted | 0.009531 | 1 (1 unmeasured) | 1 |
+| level_error_1 | <= 0.02 V | release_extracted | 0.008553 | 1 (1 unmeasured) | 1 |
 | level_error_0 | <= 0.02 V | release | 0.9469 | 1 (0 unmeasured) | 0 |
-| level_error_0 | <= 0.02 V | release_extracted | 0.9466 | 1 (0 unmeasured) | 0 |
-| startup_time | <= 2e-07 s | release | 1.127e-07 | 4 (4 unmeasured) | 1 |
-| startup_time | <= 2e-07 s | release_extracted | 1.839e-07 | 1 (1 unmeasured) | 1 |
+| level_error_0 | <= 0.02 V | release_extracted | 0.9466 | 2 (1 unmeasured) | 0 |
+| startup_time | <= 2e-07 s | release | 1.127e-07 | 2 (2 unmeasured) | 1 |
 | off_current_27c | <= 1e-09 A | release | 1.302e-09 | 1 (0 unmeasured) | 3 |
 | off_current_27c | <= 1e-09 A | release_extracted | 1.302e-09 | 1 (0 unmeasured) | 3 |
-| quiescent_current | <= 0.0005 A | release | 0.0004935 | 4 (4 unmeasured) | 1 |
-| quiescent_current | <= 0.0005 A | release_extracted | 0.000492 | 1 (1 unmeasured) | 1 |
-| ldo_step_deviation | <= 0.25 V | release | 0.2673 | 4 (0 unmeasured) | 4 |
-| ldo_step_deviation | <= 0.25 V | release_extracted | 0.2959 | 4 (0 unmeasured) | 4 |
+| quiescent_current | <= 0.0005 A | release | 0.0004935 | 2 (2 unmeasured) | 1 |
+| ldo_step_deviation | <= 0.25 V | release | 0.2673 | 6 (0 unmeasured) | 4 |
+| ldo_step_deviation | <= 0.25 V | release_extracted | 0.2959 | 26 (0 unmeasured) | 4 |
 
 - Not built: **ternary_current_mode_schmitt**: the symmetric ternary current-mode Schmitt inverter (the brief's later option) Missing: cell (sizing, netlist), spec rows and benches, layout with DRC/LVS, extracted sign-off.
 
